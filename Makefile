@@ -1,0 +1,40 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+LEAVES := menbias_ref menbias_mirror menbias_buffer menbias_pdsw
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists rtl wake signoff unit test clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/xschem $<
+	@test -s $@
+
+rtl: build/menbias_seq.vvp
+
+build/menbias_seq.vvp: rtl/menbias_seq.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+wake: all
+	signoff sim signoff/menbias.toml wake --corner tt
+
+signoff: all
+	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+unit:
+	python3 -m pytest -q tests
+
+test: signoff
+	$(MAKE) unit
+
+clean:
+	rm -rf build

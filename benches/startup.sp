@@ -1,0 +1,74 @@
+startup: reference start-up from VDDA ramps of 1 us and 100 us with en high, from en with VDDA up, and a 50 ns re-enable
+.param vdd=1.8 vddd=1.8 vcol=1.5
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include spice/menbias.spice
+.include spice/menbias_seq_cosim.spice
+
+* VDDD up throughout, VDDA ramps in 1 us, drops, ramps in 100 us
+vdda vdda 0 pwl(0 0 1u 0 2u {vdd} 20u {vdd} 20.1u 0 25u 0 125u {vdd})
+vddd vddd 0 {vddd}
+
+* en high from the start, low for 5 us, then low for 50 ns
+vclk clk_drive 0 pulse(0 {vddd} 20n 1n 1n 49n 100n)
+rclk clk_drive clk 1k
+vpd pd_drive 0 0
+rpd pd_drive pd 1k
+ven en_drive 0 pwl(0 {vddd} 140u {vddd} 140.001u 0 145u 0 145.001u {vddd} 160u {vddd} 160.001u 0 160.05u 0 160.051u {vddd})
+ren en_drive en 1k
+
+* count = 20
+rcount0 count0 0 1k
+rcount1 count1 0 1k
+rcount2 count2 vddd 1k
+rcount3 count3 0 1k
+rcount4 count4 vddd 1k
+rcount5 count5 0 1k
+
+xdut vdda vddd 0 clk pd en count0 count1 count2 count3 count4 count5 ready iout0 iout1 iout2 iout3
++ iout4 iout5 iout6 iout7 vline menbias
+cready ready 0 10f
+
+* line, four sections
+rline1 vline line1 50
+cline1 line1 0 5p
+rline2 line1 line2 50
+cline2 line2 0 5p
+rline3 line2 line3 50
+cline3 line3 0 5p
+rline4 line3 line4 50
+cline4 line4 0 5p
+
+* columns at vcol
+ccol0 iout0 0 5p
+rcol0 iout0 col0 1k
+vcol0 col0 0 {vcol}
+ccol1 iout1 0 5p
+rcol1 iout1 col1 1k
+vcol1 col1 0 {vcol}
+ccol2 iout2 0 5p
+rcol2 iout2 col2 1k
+vcol2 col2 0 {vcol}
+ccol3 iout3 0 5p
+rcol3 iout3 col3 1k
+vcol3 col3 0 {vcol}
+ccol4 iout4 0 5p
+rcol4 iout4 col4 1k
+vcol4 col4 0 {vcol}
+ccol5 iout5 0 5p
+rcol5 iout5 col5 1k
+vcol5 col5 0 {vcol}
+ccol6 iout6 0 5p
+rcol6 iout6 col6 1k
+vcol6 col6 0 {vcol}
+ccol7 iout7 0 5p
+rcol7 iout7 col7 1k
+vcol7 col7 0 {vcol}
+
+.control
+save v(vdda) v(en) v(ready) v(xdut.xanalog.vref)
+tran 5n 175u 0 10n
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(vdda) v(en) v(ready) v(xdut.xanalog.vref)
+.endc
+.end

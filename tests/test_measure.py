@@ -1,0 +1,193 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+TAU = 100e-9
+ENABLE = 0.5e-6
+STEP = 1e-9
+
+
+def exponential(time, start, tau, final, initial=0.0):
+    shape = np.where(time > start, 1 - np.exp(-(time - start) / tau), 0.0)
+    return initial + (final - initial) * shape
+
+
+def wake_table(current_starts, line_start, ready_time, stop=6e-6):
+    time = np.arange(0, stop, STEP)
+    table = {
+        "time": time,
+        "v(en)": np.where(time >= ENABLE, 1.8, 0.0),
+        "v(ready)": np.where(time >= ready_time, 1.8, 0.0),
+        "v(xdut.xanalog.vref)": np.full_like(time, 1.0),
+        "v(line4)": exponential(time, line_start, TAU, 1.0),
+        "i(vdda)": np.full_like(time, -150e-6),
+        "i(vddd)": np.full_like(time, -1e-6),
+    }
+    for index, start in enumerate(current_starts):
+        table[f"i(vcol{index})"] = -exponential(time, start, TAU, 10e-6)
+    return table
+
+
+def write(path, table):
+    names = list(table)
+    data = np.column_stack([table[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, data, fmt="%.12e")
+    return path
+
+
+def test_rising_settle_known_answer():
+    time = np.arange(0, 2e-6, STEP)
+    values = exponential(time, ENABLE, TAU, 1.0)
+    settled = measure.settle_time(time, values, 1.0, 0.01, ENABLE)
+    assert settled == pytest.approx(ENABLE + TAU * math.log(100), rel=2e-3)
+
+
+def test_falling_settle_known_answer():
+    time = np.arange(0, 2e-6, STEP)
+    values = exponential(time, ENABLE, TAU, 0.0, initial=1.0)
+    settled = measure.settle_time(time, values, 0.0, 0.002, ENABLE)
+    assert settled == pytest.approx(ENABLE + TAU * math.log(500), rel=2e-3)
+
+
+def test_rising_crossing_is_the_rising_edge():
+    time = np.arange(0, 1e-6, STEP)
+    values = np.where((time > 0.2e-6) & (time < 0.6e-6), 1.8, 0.0)
+    assert measure.rising_crossing(time, values, 0.9) == pytest.approx(0.2e-6, abs=2 * STEP)
+
+
+@pytest.mark.parametrize("slow", [2, 6])
+def test_wake_takes_the_slowest_output_in_either_order(slow):
+    starts = [ENABLE + 0.2e-6] * 8
+    starts[slow] = ENABLE + 1.0e-6
+    figures = measure.wake_figures(wake_table(starts, ENABLE + 0.3e-6, 3e-6))
+    expected = 1.0 + TAU * math.log(100) * 1e6
+    assert figures["wake_us"] == pytest.approx(expected, rel=3e-3)
+
+
+def test_wake_waits_for_a_slow_line():
+    figures = measure.wake_figures(wake_table([ENABLE + 0.2e-6] * 8, ENABLE + 1.5e-6, 4e-6))
+    expected = 1.5 + TAU * math.log(1.0 / measure.LINE_BAND_V) * 1e6
+    assert figures["wake_us"] == pytest.approx(expected, rel=3e-3)
+
+
+def test_wake_waits_for_slow_outputs_behind_a_fast_line():
+    figures = measure.wake_figures(wake_table([ENABLE + 0.4e-6] * 8, ENABLE + 0.1e-6, 4e-6))
+    expected = 0.4 + TAU * math.log(100) * 1e6
+    assert figures["wake_us"] == pytest.approx(expected, rel=3e-3)
+
+
+def test_ready_margin_sign():
+    starts = [ENABLE + 0.2e-6] * 8
+    late = measure.wake_figures(wake_table(starts, ENABLE + 0.2e-6, 3.0e-6))
+    early = measure.wake_figures(wake_table(starts, ENABLE + 0.2e-6, 0.8e-6))
+    assert late["ready_margin_us"] > 1.5
+    assert early["ready_margin_us"] < -0.3
+
+
+def test_supply_current_and_line_figures():
+    starts = [ENABLE + 0.2e-6] * 8
+    figures = measure.wake_figures(wake_table(starts, ENABLE + 0.2e-6, 3e-6))
+    assert figures["iq_ua"] == pytest.approx(151.0, rel=1e-6)
+    assert figures["vline_v"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["line_err_mv"] < 0.01
+
+
+def test_dead_line_fails():
+    starts = [ENABLE + 0.2e-6] * 8
+    table = wake_table(starts, ENABLE, 3e-6)
+    table["v(line4)"] = np.zeros_like(table["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.wake_figures(table)
+
+
+def test_line_short_of_vref_fails():
+    starts = [ENABLE + 0.2e-6] * 8
+    table = wake_table(starts, ENABLE, 3e-6)
+    table["v(line4)"] = 0.8 * table["v(line4)"]
+    with pytest.raises(measure.MeasureError):
+        measure.wake_figures(table)
+
+
+def test_output_already_on_before_enable_fails():
+    starts = [ENABLE + 0.2e-6] * 8
+    starts[4] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.wake_figures(wake_table(starts, ENABLE + 0.2e-6, 3e-6))
+
+
+def test_missing_file_fails(tmp_path):
+    result = subprocess.run([sys.executable, measure.__file__, "wake", str(tmp_path / "none.dat")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "wake_us" not in result.stdout
+
+
+def test_garbled_file_fails(tmp_path):
+    path = write(tmp_path / "wake.dat", wake_table([ENABLE + 0.2e-6] * 8, ENABLE, 3e-6))
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path)
+
+
+def test_missing_column_fails(tmp_path):
+    table = wake_table([ENABLE + 0.2e-6] * 8, ENABLE, 3e-6)
+    del table["i(vcol7)"]
+    with pytest.raises(measure.MeasureError):
+        measure.wake_figures(measure.read_table(write(tmp_path / "wake.dat", table)))
+
+
+def test_command_prints_figures(tmp_path):
+    path = write(tmp_path / "wake.dat", wake_table([ENABLE + 0.2e-6] * 8, ENABLE + 0.2e-6, 3e-6))
+    result = subprocess.run([sys.executable, measure.__file__, "wake", str(path)], capture_output=True, text=True)
+    assert result.returncode == 0
+    assert "wake_us = " in result.stdout and "ready_margin_us = " in result.stdout
+
+
+def startup_table(settle_after, dead_after=None):
+    """VDDA ramp ending at 2 us, en low 10 to 15 us, vref rising after each event with its own delay."""
+    time = np.arange(0, 25e-6, 5e-9)
+    supply = np.clip((time - 1e-6) / 1e-6, 0, 1) * 1.8
+    enable = np.where((time >= 10e-6) & (time < 15e-6), 0.0, 1.8)
+    vref = np.zeros_like(time)
+    for start, stop, delay in ((2e-6, 10e-6, settle_after[0]), (15e-6, 25e-6, settle_after[1])):
+        span = (time >= start) & (time < stop)
+        level = 0.0 if dead_after == start else 1.0
+        vref[span] = exponential(time[span], start + delay, TAU, level)
+    return {"time": time, "v(vdda)": supply, "v(en)": enable, "v(xdut.xanalog.vref)": vref}
+
+
+@pytest.mark.parametrize("delays", [(0.3e-6, 1.2e-6), (1.2e-6, 0.3e-6)])
+def test_startup_times_in_either_order(delays):
+    times = measure.startup_times(startup_table(delays))
+    ramp_event, enable_event = 1.99e-6, 14.9975e-6
+    expected = [(2e-6 + delays[0] - ramp_event + TAU * math.log(100)) * 1e6,
+                (15e-6 + delays[1] - enable_event + TAU * math.log(100)) * 1e6]
+    assert len(times) == 2
+    assert times == pytest.approx(expected, rel=5e-3)
+
+
+def test_startup_ramp_edge_is_the_end_of_the_ramp():
+    times = measure.startup_times(startup_table((0.0, 0.0)))
+    assert times[0] == pytest.approx(0.01 + TAU * math.log(100) * 1e6, rel=5e-3)
+
+
+def test_dead_reference_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.startup_times(startup_table((0.3e-6, 0.3e-6), dead_after=15e-6))
+
+
+def test_startup_command_rejects_unknown_bench(tmp_path):
+    path = write(tmp_path / "startup.dat", startup_table((0.3e-6, 0.3e-6)))
+    result = subprocess.run([sys.executable, measure.__file__, "nokit", str(path)], capture_output=True, text=True)
+    assert result.returncode != 0
