@@ -31,6 +31,7 @@ signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 unit:
+	python3 -c 'import numpy, pytest' 2>/dev/null || python3 -m pip install --quiet pytest numpy
 	python3 -m pytest -q tests
 
 test: signoff

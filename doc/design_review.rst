@@ -25,8 +25,9 @@ the plan and were checked against the first-cut circuit by the runs named beside
        the first-stage output.
      - ``benches/loop.sp`` prints ``loop_sign`` and ``phase_lf_deg`` beside the margins, and a
        closed-loop 10 mV step with and without the line (``overshoot_loaded_pct``,
-       ``overshoot_unloaded_pct``). The planted fault that moves Cc to the inverting midpoint
-       is not built yet.
+       ``overshoot_unloaded_pct``). The planted fault
+       ``tests/faults/cc_inverting_midpoint.patch`` moves Cc to the inverting midpoint and must
+       fail ``pm_loaded``.
    * - R2
      - Cc of 0.5 to 1 pF against a weak-inversion pair puts the crossover at 22 to 95 MHz, and the
        loaded margin falls below 50 degrees over most of the planned box.

@@ -1,0 +1,31 @@
+buffer follower dc sweep on the line
+.param vdd=1.8
+
+vdda VDDA 0 {vdd}
+xref VDDA 0 VDDA VDDA pbias ncore vref det menbias_ref
+
+vsrc src 0 1.0
+xrsrc src vinp 0 sky130_fd_pr__res_high_po_0p35 L=100 mult=1
+xbuf VDDA 0 pbias VDDA 0 vinp vout vout menbias_buffer
+
+r1 vout line1 50
+c1 line1 0 5p
+r2 line1 line2 50
+c2 line2 0 5p
+r3 line2 line3 50
+c3 line3 0 5p
+r4 line3 line 50
+c4 line 0 5p
+
+.control
+dc vsrc 0.8 1.25 5m
+meas dc vref_low min v(vref)
+meas dc vref_high max v(vref)
+if (vref_low > 0.6) & (vref_high < 1.4)
+  let error = abs(v(line) - v(src))
+  meas dc error_max max error
+  let follow_err = error_max*1e3
+  echo "follow_err_mv = $&follow_err"
+end
+.endc
+.end
