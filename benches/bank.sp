@@ -47,33 +47,10 @@ rcol7 iout7 col7 1k
 vcol7 col7 0 {vcol}
 
 .control
+save i(vcol0) i(vcol1) i(vcol2) i(vcol3) i(vcol4) i(vcol5) i(vcol6) i(vcol7) v(vref)
 tran 2n 4u
-meas tran vref_v avg v(vref) from=3.5u to=4u
-meas tran i0 avg i(vcol0) from=3.5u to=4u
-meas tran i1 avg i(vcol1) from=3.5u to=4u
-meas tran i2 avg i(vcol2) from=3.5u to=4u
-meas tran i3 avg i(vcol3) from=3.5u to=4u
-meas tran i4 avg i(vcol4) from=3.5u to=4u
-meas tran i5 avg i(vcol5) from=3.5u to=4u
-meas tran i6 avg i(vcol6) from=3.5u to=4u
-meas tran i7 avg i(vcol7) from=3.5u to=4u
-let currents = -1e6 * vector(8)
-let currents[0] = -1e6 * i0
-let currents[1] = -1e6 * i1
-let currents[2] = -1e6 * i2
-let currents[3] = -1e6 * i3
-let currents[4] = -1e6 * i4
-let currents[5] = -1e6 * i5
-let currents[6] = -1e6 * i6
-let currents[7] = -1e6 * i7
-let index = 0
-while index < 8
-  let value = currents[index]
-  echo "iout_ua = $&value"
-  let index = index + 1
-end
-let deviation = 100 * (currents[0] - mean(currents)) / mean(currents)
-echo "iout_dev_pct = $&deviation"
-echo "vref_v = $&vref_v"
+set wr_singlescale
+set wr_vecnames
+wrdata bank.dat i(vcol0) i(vcol1) i(vcol2) i(vcol3) i(vcol4) i(vcol5) i(vcol6) i(vcol7) v(vref)
 .endc
 .end

@@ -19,13 +19,8 @@ c4 line 0 5p
 
 .control
 dc vsrc 0.8 1.25 5m
-meas dc vref_low min v(vref)
-meas dc vref_high max v(vref)
-if (vref_low > 0.6) & (vref_high < 1.4)
-  let error = abs(v(line) - v(src))
-  meas dc error_max max error
-  let follow_err = error_max*1e3
-  echo "follow_err_mv = $&follow_err"
-end
+set wr_singlescale
+set wr_vecnames
+wrdata follow.dat v(src) v(line) v(vref)
 .endc
 .end

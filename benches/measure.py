@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the wake and startup benches, taken from the waveforms that their decks write with wrdata."""
+"""Figures of the benches, taken from the waveforms that their decks write with wrdata."""
 
 import os
 import sys
@@ -12,6 +12,14 @@ FINAL_WINDOW_S = 0.5e-6
 START_BAND = 0.01
 VREF_ALIVE_V = 0.5
 SUPPLY_SETTLED = 0.99
+STEP_BAND_V = 1e-3
+STEP_WINDOW_S = 0.1e-6
+STEP_STILL_V = 0.5e-3
+FOLLOW_OFF_V = 10e-3
+VREF_RANGE_V = (0.6, 1.4)
+PHASE_FREQUENCY_HZ = 10.0
+POWER_DOWN_WINDOW_S = 2e-6
+EDGE_GUARD_S = 20e-9
 OUTPUTS = 8
 
 
@@ -36,10 +44,9 @@ def read_table(path):
         raise MeasureError(f"{path}: unreadable number") from error
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: value that is not finite")
-    table = {name.lower(): data[:, index] for index, name in enumerate(header)}
-    if np.any(np.diff(table.get("time", np.zeros(2))) <= 0):
-        raise MeasureError(f"{path}: time column missing or not increasing")
-    return table
+    if len(data) < 2 or np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: the scale in the first column does not increase")
+    return {name.lower(): data[:, index] for index, name in enumerate(header)}
 
 
 def column(table, *names):
@@ -82,6 +89,129 @@ def settle_time(time, values, target, band, since):
     index = outside[-1]
     fraction = (error[index] - band) / (error[index] - error[index + 1])
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def reference_running(values):
+    low, high = VREF_RANGE_V
+    if not (low < float(np.min(values)) and float(np.max(values)) < high):
+        raise MeasureError("reference not running: vref out of its range")
+
+
+def step_settle_times(table):
+    """Settling of the line to 1 mV after each edge of the step source, in us, in time order."""
+    time = column(table, "time")
+    source = column(table, "v(src)")
+    line = column(table, "v(line)")
+    middle = 0.5 * (float(np.max(source)) + float(np.min(source)))
+    rising, falling = crossings(time, source, middle)
+    edges = sorted(rising + falling)
+    if not edges:
+        raise MeasureError("the step source has no edge")
+    reference_running(column(table, "v(vref)"))
+
+    times = []
+    for number, edge in enumerate(edges):
+        end = edges[number + 1] if number + 1 < len(edges) else time[-1] + STEP_WINDOW_S
+        inside = (time >= edge) & (time < end)
+        case_time, case_line = time[inside], line[inside]
+        tail = case_time >= case_time[-1] - STEP_WINDOW_S
+        if float(np.ptp(case_line[tail])) > STEP_STILL_V:
+            raise MeasureError(f"line still moving before the edge after {edge * 1e6:.3f} us")
+        target = float(np.mean(case_line[tail]))
+        if abs(target - final_value(case_time, source[inside], STEP_WINDOW_S)) > FOLLOW_OFF_V:
+            raise MeasureError(f"line does not follow the step at {edge * 1e6:.3f} us")
+        settled = settle_time(case_time, case_line, target, STEP_BAND_V, edge)
+        times.append((settled - edge) * 1e6)
+    return times
+
+
+def follow_error_mv(table):
+    reference_running(column(table, "v(vref)"))
+    error = np.abs(column(table, "v(line)") - column(table, "v(src)"))
+    return float(np.max(error)) * 1e3
+
+
+def bank_figures(table):
+    time = column(table, "time")
+    currents = [final_value(time, -column(table, f"i(vcol{index})", f"vcol{index}#branch")) * 1e6
+                for index in range(OUTPUTS)]
+    mean = float(np.mean(currents))
+    if mean <= 0:
+        raise MeasureError("the bank sinks no current")
+    return currents, 100 * (currents[0] - mean) / mean
+
+
+def interpolate_log(frequency, values, at):
+    return np.interp(np.log10(at), np.log10(frequency), values)
+
+
+def loop_margins(frequency, gain):
+    """Crossover in MHz and phase margin in degrees of a loop gain that is positive at dc."""
+    magnitude = np.abs(gain)
+    below = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if not below.size:
+        raise MeasureError("the loop gain never falls through 0 dB")
+    index = below[0]
+    decades = np.log10(frequency[index:index + 2])
+    levels = np.log10(magnitude[index:index + 2])
+    crossover = 10 ** (decades[0] + (0 - levels[0]) * (decades[1] - decades[0]) / (levels[1] - levels[0]))
+    at_crossover = complex(interpolate_log(frequency, gain.real, crossover),
+                           interpolate_log(frequency, gain.imag, crossover))
+    margin = 180 - abs(np.degrees(np.angle(at_crossover)))
+    return crossover / 1e6, margin
+
+
+def loop_figures(table):
+    frequency = column(table, "frequency")
+    figures = {}
+    for load in ("loaded", "unloaded"):
+        gain = column(table, f"t_{load}_re") + 1j * column(table, f"t_{load}_im")
+        if load == "loaded":
+            figures["loop_sign"] = float(np.sign(gain[0].real))
+            figures["dc_loop_gain_db"] = 20 * float(np.log10(abs(gain[0])))
+            phase = np.degrees(np.angle(complex(interpolate_log(frequency, gain.real, PHASE_FREQUENCY_HZ),
+                                                interpolate_log(frequency, gain.imag, PHASE_FREQUENCY_HZ))))
+            figures["phase_lf_deg"] = float(phase)
+        crossover, margin = loop_margins(frequency, gain)
+        figures[f"ugf_{load}_mhz"] = crossover
+        figures[f"pm_{load}_deg"] = margin
+    return figures
+
+
+def overshoot_pct(time, step, output):
+    """Overshoot of a settled closed-loop step, as a share of the step that the output made."""
+    size = float(np.max(step) - np.min(step))
+    edge = rising_crossing(time, step - float(np.min(step)), 0.5 * size)
+    before = (time >= edge - 0.2e-6) & (time < edge)
+    base = float(np.mean(output[before]))
+    final = final_value(time, output, 0.2e-6)
+    made = final - base
+    if not (0.9 * size < made < 1.1 * size):
+        raise MeasureError("the output did not make the step")
+    if float(np.ptp(output[time >= time[-1] - 0.4e-6])) > 0.05 * size:
+        raise MeasureError("the output has not settled")
+    return 100 * (float(np.max(output[time >= edge])) - final) / made
+
+
+def power_down_currents(table):
+    """Supply current of VDDA and VDDD in uA, with en low and then high, each over the 2 us before en or the run ends.
+
+    The window with en low stops short of the edge, whose switching charge is no power-down current.
+    """
+    time = column(table, "time")
+    enable = column(table, "v(en)")
+    rising, falling = crossings(time, enable, 0.5 * float(np.max(enable)))
+    if len(rising) != 1 or falling:
+        raise MeasureError("en must rise exactly once")
+    analog = -column(table, "i(vdda)", "vdda#branch")
+    digital = -column(table, "i(vddd)", "vddd#branch")
+    figures = []
+    for end in (rising[0] - EDGE_GUARD_S, time[-1]):
+        inside = (time >= end - POWER_DOWN_WINDOW_S) & (time <= end)
+        if time[inside][0] > end - 0.9 * POWER_DOWN_WINDOW_S:
+            raise MeasureError("the run is too short for the averaging window")
+        figures.append((float(np.mean(analog[inside])) * 1e6, float(np.mean(digital[inside])) * 1e6))
+    return figures
 
 
 def wake_figures(table):
@@ -157,19 +287,47 @@ def startup_times(table):
     return times
 
 
+def bench_lines(bench, folder):
+    def table(name):
+        return read_table(os.path.join(folder, name))
+
+    if bench == "wake":
+        return list(wake_figures(table("wake.dat")).items())
+    if bench == "startup":
+        return [("start_us", value) for value in startup_times(table("startup.dat"))]
+    if bench == "step":
+        return [("settle_us", value) for value in step_settle_times(table("step.dat"))]
+    if bench == "follow":
+        return [("follow_err_mv", follow_error_mv(table("follow.dat")))]
+    if bench == "bank":
+        currents, deviation = bank_figures(table("bank.dat"))
+        return [("iout_ua", value) for value in currents] + [("iout_dev_pct", deviation)]
+    if bench == "pd":
+        lines = []
+        for analog, digital in power_down_currents(table("pd.dat")):
+            lines += [("ipd_ua", analog + digital), ("ipd_vdda_ua", analog), ("ipd_vddd_ua", digital)]
+        return lines
+    if bench == "loop":
+        return list(loop_figures(table("loop_ac.dat")).items())
+    if bench == "ring":
+        steps = table("ring.dat")
+        lines = []
+        for load, reference in (("loaded", "v(vref1)"), ("unloaded", "v(vref2)")):
+            reference_running(column(steps, reference))
+            value = overshoot_pct(column(steps, "time"), column(steps, f"step_{load}"),
+                                  column(steps, f"v(out_{load})"))
+            lines.append(("overshoot_pct", value))
+        return lines
+    raise MeasureError(f"no bench {bench}")
+
+
 def main(argv):
-    if len(argv) < 2 or argv[1] not in ("wake", "startup"):
-        print("usage: measure.py wake|startup [table]", file=sys.stderr)
+    if len(argv) < 2:
+        print("usage: measure.py BENCH [folder]", file=sys.stderr)
         return 2
-    bench = argv[1]
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = argv[2] if len(argv) > 2 else os.path.join(folder, f"{bench}.dat")
+    folder = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        table = read_table(path)
-        if bench == "wake":
-            lines = [(name, value) for name, value in wake_figures(table).items()]
-        else:
-            lines = [("start_us", value) for value in startup_times(table)]
+        lines = bench_lines(argv[1], folder)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -70,18 +70,10 @@ rcol7 iout7 col7 1k
 vcol7 col7 0 {vcol}
 
 .control
+save v(en) i(vdda) i(vddd)
 tran 1n 8u 0 2n
-meas tran ia_low avg i(vdda) from=2u to=4u
-meas tran id_low avg i(vddd) from=2u to=4u
-meas tran ia_high avg i(vdda) from=6u to=8u
-meas tran id_high avg i(vddd) from=6u to=8u
-let ipd_low = -1e6 * (ia_low + id_low)
-let ipd_high = -1e6 * (ia_high + id_high)
-let ipd_vdda_low = -1e6 * ia_low
-let ipd_vddd_low = -1e6 * id_low
-echo "ipd_ua = $&ipd_low"
-echo "ipd_ua = $&ipd_high"
-echo "ipd_vdda_ua = $&ipd_vdda_low"
-echo "ipd_vddd_ua = $&ipd_vddd_low"
+set wr_singlescale
+set wr_vecnames
+wrdata pd.dat v(en) i(vdda) i(vddd)
 .endc
 .end

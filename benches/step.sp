@@ -19,27 +19,10 @@ r4 line3 line 50
 c4 line 0 5p
 
 .control
+save v(src) v(line) v(vref)
 tran 0.5n 3u 0 0.5n
-meas tran vref_end find v(vref) at=3u
-if (vref_end > 0.6) & (vref_end < 1.4)
-  meas tran high avg v(line) from=1.5u to=1.6u
-  meas tran high_spread pp v(line) from=1.5u to=1.6u
-  meas tran low avg v(line) from=2.9u to=3u
-  meas tran low_spread pp v(line) from=2.9u to=3u
-  let error_rise = abs(v(line) - high)
-  let error_fall = abs(v(line) - low)
-  meas tran t_rise when error_rise=1m fall=last from=0.2u to=1.6u
-  meas tran t_fall when error_fall=1m fall=last from=1.6u to=3u
-
-  * a line still moving at the end of a window has no settling time
-  if (high_spread < 0.5m) & (high > 1.09) & (high < 1.11) & (length(t_rise) > 0)
-    let settle_rise = (t_rise - 0.2u)*1e6
-    echo "settle_us = $&settle_rise"
-  end
-  if (low_spread < 0.5m) & (low > 0.89) & (low < 0.91) & (length(t_fall) > 0)
-    let settle_fall = (t_fall - 1.6u)*1e6
-    echo "settle_us = $&settle_fall"
-  end
-end
+set wr_singlescale
+set wr_vecnames
+wrdata step.dat v(src) v(line) v(vref)
 .endc
 .end

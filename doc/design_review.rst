@@ -23,9 +23,9 @@ the plan and were checked against the first-cut circuit by the runs named beside
      - serious
      - Cc returns to the midpoint of the non-inverting (vref) half, whose upper device drains into
        the first-stage output.
-     - ``benches/loop.sp`` prints ``loop_sign`` and ``phase_lf_deg`` beside the margins, and a
-       closed-loop 10 mV step with and without the line (``overshoot_loaded_pct``,
-       ``overshoot_unloaded_pct``). The planted fault
+     - ``benches/loop.sp`` prints ``loop_sign`` and ``phase_lf_deg`` beside the margins.
+       ``benches/ring.sp`` steps the closed loop by 10 mV with and without the line, and the
+       project's row ``ring`` holds its overshoot to 20% at every corner. The planted fault
        ``tests/faults/cc_inverting_midpoint.patch`` moves Cc to the inverting midpoint and must
        fail ``pm_loaded``.
    * - R2

@@ -125,7 +125,7 @@ def test_output_already_on_before_enable_fails():
 
 
 def test_missing_file_fails(tmp_path):
-    result = subprocess.run([sys.executable, measure.__file__, "wake", str(tmp_path / "none.dat")],
+    result = subprocess.run([sys.executable, measure.__file__, "wake", str(tmp_path)],
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "wake_us" not in result.stdout
@@ -149,7 +149,7 @@ def test_missing_column_fails(tmp_path):
 
 def test_command_prints_figures(tmp_path):
     path = write(tmp_path / "wake.dat", wake_table([ENABLE + 0.2e-6] * 8, ENABLE + 0.2e-6, 3e-6))
-    result = subprocess.run([sys.executable, measure.__file__, "wake", str(path)], capture_output=True, text=True)
+    result = subprocess.run([sys.executable, measure.__file__, "wake", str(tmp_path)], capture_output=True, text=True)
     assert result.returncode == 0
     assert "wake_us = " in result.stdout and "ready_margin_us = " in result.stdout
 
@@ -188,6 +188,138 @@ def test_dead_reference_fails():
 
 
 def test_startup_command_rejects_unknown_bench(tmp_path):
-    path = write(tmp_path / "startup.dat", startup_table((0.3e-6, 0.3e-6)))
-    result = subprocess.run([sys.executable, measure.__file__, "nokit", str(path)], capture_output=True, text=True)
+    write(tmp_path / "startup.dat", startup_table((0.3e-6, 0.3e-6)))
+    result = subprocess.run([sys.executable, measure.__file__, "nokit", str(tmp_path)], capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def step_table(rise_tau, fall_tau, follow=1.0):
+    time = np.arange(0, 3e-6, 0.5e-9)
+    source = np.where((time >= 0.2e-6) & (time < 1.6e-6), 1.1, 0.9)
+    line = 0.9 + 0.2 * follow * (exponential(time, 0.2e-6, rise_tau, 1.0)
+                                 - exponential(time, 1.6e-6, fall_tau, 1.0))
+    return {"time": time, "v(src)": source, "v(line)": line, "v(vref)": np.full_like(time, 1.0)}
+
+
+@pytest.mark.parametrize("taus", [(50e-9, 80e-9), (80e-9, 50e-9)])
+def test_step_settling_of_each_edge(taus):
+    times = measure.step_settle_times(step_table(*taus))
+    expected = [tau * math.log(0.2 / measure.STEP_BAND_V) * 1e6 for tau in taus]
+    assert times == pytest.approx(expected, rel=5e-3)
+
+
+def test_step_line_that_does_not_follow_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.step_settle_times(step_table(50e-9, 50e-9, follow=0.5))
+
+
+def test_step_line_still_moving_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.step_settle_times(step_table(50e-9, 600e-9))
+
+
+@pytest.mark.parametrize("worst_at_start", [True, False])
+def test_follow_error_takes_the_largest_in_either_order(worst_at_start):
+    source = np.linspace(0.8, 1.25, 91)
+    offset = np.linspace(1.5e-3, 0.2e-3, 91) if worst_at_start else np.linspace(-0.2e-3, -1.5e-3, 91)
+    table = {"v(src)": source, "v(line)": source + offset, "v(vref)": np.full_like(source, 1.0)}
+    assert measure.follow_error_mv(table) == pytest.approx(1.5, rel=1e-6)
+
+
+def test_follow_with_dead_reference_fails():
+    source = np.linspace(0.8, 1.25, 91)
+    with pytest.raises(measure.MeasureError):
+        measure.follow_error_mv({"v(src)": source, "v(line)": source, "v(vref)": np.zeros_like(source)})
+
+
+@pytest.mark.parametrize("first, expected", [(11.0, 100 * 0.875 / 10.125), (9.0, -100 * 0.875 / 9.875)])
+def test_bank_deviation_of_output_zero_in_either_direction(first, expected):
+    time = np.arange(0, 4e-6, 2e-9)
+    table = {"time": time}
+    for index in range(8):
+        value = (first if index == 0 else 10.0) * 1e-6
+        table[f"i(vcol{index})"] = np.full_like(time, -value)
+    currents, deviation = measure.bank_figures(table)
+    assert currents[0] == pytest.approx(first)
+    assert deviation == pytest.approx(expected, rel=1e-6)
+
+
+def two_pole(frequency, gain, first, second, sign=1):
+    return sign * gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+
+
+def test_loop_margins_known_answer():
+    frequency = np.logspace(0, 9, 451)
+    gain = two_pole(frequency, 1000.0, 1e3, 2e6)
+    crossover, margin = measure.loop_margins(frequency, gain)
+    first, second = 1e3 ** 2, 2e6 ** 2
+    linear = 1 / first + 1 / second
+    exact = math.sqrt((-linear + math.sqrt(linear ** 2 + 4 * (1e6 - 1) / (first * second)))
+                      * first * second / 2)
+    assert crossover == pytest.approx(exact / 1e6, rel=1e-2)
+    expected = 180 - math.degrees(math.atan(exact / 1e3) + math.atan(exact / 2e6))
+    assert margin == pytest.approx(expected, abs=0.5)
+
+
+def test_loop_figures_sign_and_loads():
+    frequency = np.logspace(0, 9, 451)
+    loaded = two_pole(frequency, 1000.0, 1e3, 2e6)
+    unloaded = two_pole(frequency, 1000.0, 1e3, 20e6)
+    table = {"frequency": frequency, "t_loaded_re": loaded.real, "t_loaded_im": loaded.imag,
+             "t_unloaded_re": unloaded.real, "t_unloaded_im": unloaded.imag}
+    figures = measure.loop_figures(table)
+    assert figures["loop_sign"] == 1
+    assert figures["dc_loop_gain_db"] == pytest.approx(60, abs=0.01)
+    assert figures["phase_lf_deg"] == pytest.approx(-math.degrees(math.atan(10 / 1e3)), abs=0.05)
+    assert figures["pm_unloaded_deg"] > figures["pm_loaded_deg"] + 20
+    inverted = two_pole(frequency, 1000.0, 1e3, 2e6, sign=-1)
+    table.update({"t_loaded_re": inverted.real, "t_loaded_im": inverted.imag})
+    assert measure.loop_figures(table)["loop_sign"] == -1
+
+
+def test_loop_without_crossover_fails():
+    frequency = np.logspace(0, 9, 451)
+    with pytest.raises(measure.MeasureError):
+        measure.loop_margins(frequency, np.full(frequency.shape, 10 + 0j))
+
+
+@pytest.mark.parametrize("damping", [0.3, 0.6])
+def test_overshoot_of_a_second_order_step(damping):
+    time = np.arange(0, 2e-6, 0.1e-9)
+    natural = 2 * math.pi * 5e6
+    damped = natural * math.sqrt(1 - damping ** 2)
+    after = np.clip(time - 1e-6, 0, None)
+    response = 1 - np.exp(-damping * natural * after) * (np.cos(damped * after)
+                                                          + damping / math.sqrt(1 - damping ** 2) * np.sin(damped * after))
+    step = np.where(time >= 1e-6, 10e-3, 0.0)
+    output = 1.0 + 10e-3 * np.where(time >= 1e-6, response, 0.0)
+    expected = 100 * math.exp(-math.pi * damping / math.sqrt(1 - damping ** 2))
+    assert measure.overshoot_pct(time, step, output) == pytest.approx(expected, rel=1e-2)
+
+
+def test_overshoot_of_an_output_that_did_not_step_fails():
+    time = np.arange(0, 2e-6, 0.1e-9)
+    step = np.where(time >= 1e-6, 10e-3, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot_pct(time, step, np.full_like(time, 1.0))
+
+
+@pytest.mark.parametrize("low, high", [(0.05e-6, 0.3e-6), (0.3e-6, 0.05e-6)])
+def test_power_down_current_in_each_window(low, high):
+    time = np.arange(0, 8e-6, 1e-9)
+    enable = np.where(time >= 4e-6, 1.98, 0.0)
+    table = {"time": time, "v(en)": enable,
+             "i(vdda)": -np.where(time >= 4e-6, high, low),
+             "i(vddd)": -np.full_like(time, 0.01e-6)}
+    (low_analog, low_digital), (high_analog, high_digital) = measure.power_down_currents(table)
+    assert low_analog == pytest.approx(low * 1e6, rel=1e-3)
+    assert high_analog == pytest.approx(high * 1e6, rel=1e-3)
+    assert low_digital == pytest.approx(0.01, rel=1e-6)
+
+
+def test_power_down_with_no_enable_edge_fails():
+    time = np.arange(0, 8e-6, 1e-9)
+    table = {"time": time, "v(en)": np.zeros_like(time),
+             "i(vdda)": np.zeros_like(time), "i(vddd)": np.zeros_like(time)}
+    with pytest.raises(measure.MeasureError):
+        measure.power_down_currents(table)

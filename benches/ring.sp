@@ -1,0 +1,32 @@
+buffer closed-loop 10 mV step with and without the line
+.param vdd=1.8
+
+vdda VDDA 0 {vdd}
+
+* loaded follower
+xref1 VDDA 0 VDDA VDDA pbias1 ncore1 vref1 det1 menbias_ref
+vstep1 vin1 vref1 pwl(0 0 1u 0 1.001u 10m)
+xbuf1 VDDA 0 pbias1 VDDA 0 vin1 out_loaded out_loaded menbias_buffer
+rline1a out_loaded line1a 50
+cline1a line1a 0 5p
+rline1b line1a line1b 50
+cline1b line1b 0 5p
+rline1c line1b line1c 50
+cline1c line1c 0 5p
+rline1d line1c line1d 50
+cline1d line1d 0 5p
+
+* unloaded follower
+xref2 VDDA 0 VDDA VDDA pbias2 ncore2 vref2 det2 menbias_ref
+vstep2 vin2 vref2 pwl(0 0 1u 0 1.001u 10m)
+xbuf2 VDDA 0 pbias2 VDDA 0 vin2 out_unloaded out_unloaded menbias_buffer
+
+.control
+tran 0.1n 2u 0 0.1n
+let step_loaded = v(vin1) - v(vref1)
+let step_unloaded = v(vin2) - v(vref2)
+set wr_singlescale
+set wr_vecnames
+wrdata ring.dat step_loaded step_unloaded v(out_loaded) v(out_unloaded) v(vref1) v(vref2)
+.endc
+.end

@@ -66,6 +66,7 @@ stand in `signoff/pending`.
 | pm_loaded (deg) | at least 50 | 77.6 | ff_hot |
 | pm_unloaded (deg) | at least 40 | 90.7 | ff_hot |
 | step settling (us) | at most 1 | 0.44 | ss_cold |
+| ring: closed-loop 10 mV step overshoot (%) | at most 20 | RING | RINGAT |
 | iout (uA) | 5 to 17 | 8.49 to 15.0 | ss_cold, ff_hot |
 | iout_mismatch sigma (%) | at most 1.5 | 0.79 | tt, 30 samples |
 | ipd (uA) | at most 0.5 | 0.057 | ff_hot, VDDD 1.98 V |
