@@ -65,11 +65,11 @@ stand in `signoff/pending`.
 | iq (uA) | at most 200 | 163 | tt |
 | pm_loaded (deg) | at least 50 | 77.6 | ff_hot |
 | pm_unloaded (deg) | at least 40 | 90.7 | ff_hot |
-| step settling (us) | at most 1 | 0.44 | ss_cold |
-| ring: closed-loop 10 mV step overshoot (%) | at most 20 | RING | RINGAT |
+| step settling (us) | at most 1 | 0.43 | ss_cold |
+| ring: closed-loop 10 mV step overshoot (%) | at most 20 | 8.98 | ss_cold, with the line |
 | iout (uA) | 5 to 17 | 8.49 to 15.0 | ss_cold, ff_hot |
 | iout_mismatch sigma (%) | at most 1.5 | 0.79 | tt, 30 samples |
-| ipd (uA) | at most 0.5 | 0.057 | ff_hot, VDDD 1.98 V |
+| ipd (uA) | at most 0.5 | 0.057 | ff_hot, VDDD 1.62 V |
 | startup (us) | at most 3 | 1.15 | ss_cold |
 | line against vref (mV) | at most 2 | 0.78 | ff_hot |
 | line voltage at tt (V) | 0.98 to 1.02 | 0.994 | tt |
