@@ -78,17 +78,27 @@ def final_value(time, values, window=FINAL_WINDOW_S):
     return float(np.mean(values[time >= time[-1] - window]))
 
 
+def band_return(time, error, band):
+    """Interpolated time at which error last comes back within band, or None if it never leaves it."""
+    outside = np.nonzero(error > band)[0]
+    if not outside.size:
+        return None
+    index = outside[-1]
+    if index + 1 >= len(time):
+        return time[-1]
+    fraction = (error[index] - band) / (error[index] - error[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
 def settle_time(time, values, target, band, since):
     """Time after which values stay within band of target; they must lie outside it at `since`."""
     error = np.abs(values - target)
     if error[-1] > band:
         raise MeasureError("not settled by the end of the run")
-    outside = np.nonzero(error > band)[0]
-    if not outside.size or time[outside[-1]] < since:
+    settled = band_return(time, error, band)
+    if settled is None or settled < since:
         raise MeasureError("never left its band after enable, so it did not wake from off")
-    index = outside[-1]
-    fraction = (error[index] - band) / (error[index] - error[index + 1])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    return settled
 
 
 def reference_running(values):
@@ -247,9 +257,10 @@ def wake_figures(table):
 def startup_times(table):
     """Start time of the reference after each VDDA ramp and each rising en, in us.
 
-    A ramp's event is VDDA reaching 99% of its final value. A case ends at the next edge of either. vref must settle within 1% of the value that it holds
-    at the end of the case, and that value must show a running reference. A reference that was
-    already settled when its supply ramp ended started during the ramp, and counts as 0.
+    A ramp's event is VDDA reaching 99% of its final value, and a case ends at the next edge of
+    either. vref must settle within 1% of the value that it holds at the end of the case, and that
+    value must show a running reference. A reference that was already settled when its supply ramp
+    ended started during the ramp, and counts as 0.
     """
     time = column(table, "time")
     supply = column(table, "v(vdda)")
@@ -264,23 +275,17 @@ def startup_times(table):
 
     times = []
     for event in events:
-        end = min(edge for edge in edges if edge > event) if any(edge > event for edge in edges) else time[-1]
-        inside = (time >= event) & (time < end)
-        final = final_value(time[inside], vref[inside])
+        later = [edge for edge in edges if edge > event]
+        if not later:
+            raise MeasureError(f"the run ends at the event at {event * 1e6:.3f} us")
+        inside = (time >= event) & (time < min(later))
+        case_time = time[inside]
+        final = final_value(case_time, vref[inside])
         if final < VREF_ALIVE_V:
             raise MeasureError(f"reference not running after the event at {event * 1e6:.3f} us")
-        case_time = time[inside]
-        error = np.abs(vref[inside] - final)
-        band = START_BAND * final
-        outside = np.nonzero(error > band)[0]
-        if not outside.size:
+        settled = band_return(case_time, np.abs(vref[inside] - final), START_BAND * final)
+        if settled is None:
             settled = event
-        elif outside[-1] + 1 >= len(case_time):
-            settled = case_time[-1]
-        else:
-            index = outside[-1]
-            fraction = (error[index] - band) / (error[index] - error[index + 1])
-            settled = case_time[index] + fraction * (case_time[index + 1] - case_time[index])
         if settled >= case_time[-1] - FINAL_WINDOW_S:
             raise MeasureError(f"reference not settled after the event at {event * 1e6:.3f} us")
         times.append((settled - event) * 1e6)
