@@ -1,7 +1,9 @@
 Design failures
 ===============
 
-Each note gives what failed, the cause and the fix. The runs named are schematic simulations.
+Each note gives what failed, the cause and the fix. Every figure here is from a schematic
+simulation: the bench that a note names, or plain ngspice runs of the block alone on intermediate
+versions that were not kept.
 
 Reference in strong inversion
 -----------------------------
