@@ -1,5 +1,6 @@
 bank: reference, mirror bank and power-down switches, columns held at vcol
 .param vdd=1.8 vddd=1.8 vcol=1.5
+.include spice/loads.spice
 
 * supplies and controls
 vdda vdda 0 {vdd}
@@ -21,29 +22,21 @@ xswitch vdda vddd 0 pd en stup_rel buf_en det ref_ok on arm buf_on buf_on_b pbia
 cline vline 0 20p
 
 * columns, 5 pF each, held through 1 kohm
-ccol0 iout0 0 5p
-rcol0 iout0 col0 1k
+xcol0 iout0 col0 0 column_load
 vcol0 col0 0 {vcol}
-ccol1 iout1 0 5p
-rcol1 iout1 col1 1k
+xcol1 iout1 col1 0 column_load
 vcol1 col1 0 {vcol}
-ccol2 iout2 0 5p
-rcol2 iout2 col2 1k
+xcol2 iout2 col2 0 column_load
 vcol2 col2 0 {vcol}
-ccol3 iout3 0 5p
-rcol3 iout3 col3 1k
+xcol3 iout3 col3 0 column_load
 vcol3 col3 0 {vcol}
-ccol4 iout4 0 5p
-rcol4 iout4 col4 1k
+xcol4 iout4 col4 0 column_load
 vcol4 col4 0 {vcol}
-ccol5 iout5 0 5p
-rcol5 iout5 col5 1k
+xcol5 iout5 col5 0 column_load
 vcol5 col5 0 {vcol}
-ccol6 iout6 0 5p
-rcol6 iout6 col6 1k
+xcol6 iout6 col6 0 column_load
 vcol6 col6 0 {vcol}
-ccol7 iout7 0 5p
-rcol7 iout7 col7 1k
+xcol7 iout7 col7 0 column_load
 vcol7 col7 0 {vcol}
 
 .control

@@ -151,8 +151,10 @@ def bank_figures(table):
     return currents, 100 * (currents[0] - mean) / mean
 
 
-def interpolate_log(frequency, values, at):
-    return np.interp(np.log10(at), np.log10(frequency), values)
+def gain_at(frequency, gain, at):
+    """Complex gain at one frequency, interpolated in log frequency."""
+    decades = np.log10(frequency)
+    return complex(np.interp(np.log10(at), decades, gain.real), np.interp(np.log10(at), decades, gain.imag))
 
 
 def loop_margins(frequency, gain):
@@ -165,9 +167,7 @@ def loop_margins(frequency, gain):
     decades = np.log10(frequency[index:index + 2])
     levels = np.log10(magnitude[index:index + 2])
     crossover = 10 ** (decades[0] + (0 - levels[0]) * (decades[1] - decades[0]) / (levels[1] - levels[0]))
-    at_crossover = complex(interpolate_log(frequency, gain.real, crossover),
-                           interpolate_log(frequency, gain.imag, crossover))
-    margin = 180 - abs(np.degrees(np.angle(at_crossover)))
+    margin = 180 - abs(np.degrees(np.angle(gain_at(frequency, gain, crossover))))
     return crossover / 1e6, margin
 
 
@@ -179,9 +179,7 @@ def loop_figures(table):
         if load == "loaded":
             figures["loop_sign"] = float(np.sign(gain[0].real))
             figures["dc_loop_gain_db"] = 20 * float(np.log10(abs(gain[0])))
-            phase = np.degrees(np.angle(complex(interpolate_log(frequency, gain.real, PHASE_FREQUENCY_HZ),
-                                                interpolate_log(frequency, gain.imag, PHASE_FREQUENCY_HZ))))
-            figures["phase_lf_deg"] = float(phase)
+            figures["phase_lf_deg"] = float(np.degrees(np.angle(gain_at(frequency, gain, PHASE_FREQUENCY_HZ))))
         crossover, margin = loop_margins(frequency, gain)
         figures[f"ugf_{load}_mhz"] = crossover
         figures[f"pm_{load}_deg"] = margin
@@ -204,9 +202,10 @@ def overshoot_pct(time, step, output):
 
 
 def power_down_currents(table):
-    """Supply current of VDDA and VDDD in uA, with en low and then high, each over the 2 us before en or the run ends.
+    """Supply current of VDDA and VDDD in uA, with en low and then high.
 
-    The window with en low stops short of the edge, whose switching charge is no power-down current.
+    Each is averaged over the 2 us before en rises or the run ends. The window with en low stops
+    short of the edge, whose switching charge is no power-down current.
     """
     time = column(table, "time")
     enable = column(table, "v(en)")

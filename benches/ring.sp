@@ -1,5 +1,6 @@
 buffer closed-loop 10 mV step with and without the line
 .param vdd=1.8
+.include spice/loads.spice
 
 vdda VDDA 0 {vdd}
 
@@ -7,14 +8,7 @@ vdda VDDA 0 {vdd}
 xref1 VDDA 0 VDDA VDDA pbias1 ncore1 vref1 det1 menbias_ref
 vstep1 vin1 vref1 pwl(0 0 1u 0 1.001u 10m)
 xbuf1 VDDA 0 pbias1 VDDA 0 vin1 out_loaded out_loaded menbias_buffer
-rline1a out_loaded line1a 50
-cline1a line1a 0 5p
-rline1b line1a line1b 50
-cline1b line1b 0 5p
-rline1c line1b line1c 50
-cline1c line1c 0 5p
-rline1d line1c line1d 50
-cline1d line1d 0 5p
+xline out_loaded line1d 0 line_load
 
 * unloaded follower
 xref2 VDDA 0 VDDA VDDA pbias2 ncore2 vref2 det2 menbias_ref

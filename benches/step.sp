@@ -1,5 +1,6 @@
 buffer input step on the line
 .param vdd=1.8
+.include spice/loads.spice
 
 vdda VDDA 0 {vdd}
 xref VDDA 0 VDDA VDDA pbias ncore vref det menbias_ref
@@ -9,14 +10,7 @@ vsrc src 0 pwl(0 0.9 0.2u 0.9 0.205u 1.1 1.6u 1.1 1.605u 0.9)
 xrsrc src vinp 0 sky130_fd_pr__res_high_po_0p35 L=100 mult=1
 xbuf VDDA 0 pbias VDDA 0 vinp vout vout menbias_buffer
 
-r1 vout line1 50
-c1 line1 0 5p
-r2 line1 line2 50
-c2 line2 0 5p
-r3 line2 line3 50
-c3 line3 0 5p
-r4 line3 line 50
-c4 line 0 5p
+xline vout line 0 line_load
 
 .control
 save v(src) v(line) v(vref)

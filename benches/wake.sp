@@ -2,6 +2,7 @@ wake: whole macro from enable with the sequencer co-simulated, line and columns 
 .param vdd=1.8 vddd=1.8 vcol=1.5
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include spice/menbias.spice
+.include spice/loads.spice
 .include spice/menbias_seq_cosim.spice
 
 * supplies
@@ -29,39 +30,24 @@ xdut vdda vddd 0 clk pd en count0 count1 count2 count3 count4 count5 ready iout0
 cready ready 0 10f
 
 * line, four sections
-rline1 vline line1 50
-cline1 line1 0 5p
-rline2 line1 line2 50
-cline2 line2 0 5p
-rline3 line2 line3 50
-cline3 line3 0 5p
-rline4 line3 line4 50
-cline4 line4 0 5p
+xline vline line4 0 line_load
 
 * columns, 5 pF each, held through 1 kohm
-ccol0 iout0 0 5p
-rcol0 iout0 col0 1k
+xcol0 iout0 col0 0 column_load
 vcol0 col0 0 {vcol}
-ccol1 iout1 0 5p
-rcol1 iout1 col1 1k
+xcol1 iout1 col1 0 column_load
 vcol1 col1 0 {vcol}
-ccol2 iout2 0 5p
-rcol2 iout2 col2 1k
+xcol2 iout2 col2 0 column_load
 vcol2 col2 0 {vcol}
-ccol3 iout3 0 5p
-rcol3 iout3 col3 1k
+xcol3 iout3 col3 0 column_load
 vcol3 col3 0 {vcol}
-ccol4 iout4 0 5p
-rcol4 iout4 col4 1k
+xcol4 iout4 col4 0 column_load
 vcol4 col4 0 {vcol}
-ccol5 iout5 0 5p
-rcol5 iout5 col5 1k
+xcol5 iout5 col5 0 column_load
 vcol5 col5 0 {vcol}
-ccol6 iout6 0 5p
-rcol6 iout6 col6 1k
+xcol6 iout6 col6 0 column_load
 vcol6 col6 0 {vcol}
-ccol7 iout7 0 5p
-rcol7 iout7 col7 1k
+xcol7 iout7 col7 0 column_load
 vcol7 col7 0 {vcol}
 
 .control
