@@ -1,4 +1,4 @@
-wake: whole macro from enable with the sequencer co-simulated, line and columns loaded
+wake: whole macro, four wakes from enable at four phases of the clock, line and columns loaded
 .param vdd=1.8 vddd=1.8 vcol=1.5
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include spice/menbias.spice
@@ -12,7 +12,11 @@ vddd vddd 0 {vddd}
 * pins, through 1 kohm with 1 ns edges
 vclk clk_drive 0 pulse(0 {vddd} 20n 1n 1n 49n 100n)
 rclk clk_drive clk 1k
-ven en_drive 0 pwl(0 0 0.5u 0 0.501u {vddd})
+* en high for 4 us at 0, 25, 50 and 75 ns past a clock phase, low for 1.5 us between wakes
+ven en_drive 0 pwl(0 0 0.5u 0 0.501u {vddd} 4.5u {vddd} 4.501u 0
++ 6.025u 0 6.026u {vddd} 10.025u {vddd} 10.026u 0
++ 11.55u 0 11.551u {vddd} 15.55u {vddd} 15.551u 0
++ 17.075u 0 17.076u {vddd})
 ren en_drive en 1k
 vpd pd_drive 0 0
 rpd pd_drive pd 1k
@@ -51,10 +55,10 @@ xcol7 iout7 col7 0 column_load
 vcol7 col7 0 {vcol}
 
 .control
-save v(en) v(ready) v(line4) v(xdut.xanalog.vref) i(vcol0) i(vcol1) i(vcol2) i(vcol3) i(vcol4) i(vcol5) i(vcol6) i(vcol7) i(vdda) i(vddd)
-tran 1n 8u 0 2n
+save v(en) v(ready) v(xdut.ref_ok) v(xdut.buf_en) v(line4) v(xdut.xanalog.vref) i(vcol0) i(vcol1) i(vcol2) i(vcol3) i(vcol4) i(vcol5) i(vcol6) i(vcol7) i(vdda) i(vddd)
+tran 1n 21.075u 0 2n
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat v(en) v(ready) v(line4) v(xdut.xanalog.vref) i(vcol0) i(vcol1) i(vcol2) i(vcol3) i(vcol4) i(vcol5) i(vcol6) i(vcol7) i(vdda) i(vddd)
+wrdata wake.dat v(en) v(ready) v(xdut.ref_ok) v(xdut.buf_en) v(line4) v(xdut.xanalog.vref) i(vcol0) i(vcol1) i(vcol2) i(vcol3) i(vcol4) i(vcol5) i(vcol6) i(vcol7) i(vdda) i(vddd)
 .endc
 .end

@@ -25,6 +25,8 @@ def wake_table(current_starts, line_start, ready_time, stop=6e-6):
         "time": time,
         "v(en)": np.where(time >= ENABLE, 1.8, 0.0),
         "v(ready)": np.where(time >= ready_time, 1.8, 0.0),
+        "v(xdut.ref_ok)": np.where(time >= ENABLE + 0.3e-6, 1.8, 0.0),
+        "v(xdut.buf_en)": np.where(time >= ENABLE + 0.6e-6, 1.8, 0.0),
         "v(xdut.xanalog.vref)": np.full_like(time, 1.0),
         "v(line4)": exponential(time, line_start, TAU, 1.0),
         "i(vdda)": np.full_like(time, -150e-6),
@@ -68,34 +70,34 @@ def test_rising_crossing_is_the_rising_edge():
 def test_wake_takes_the_slowest_output_in_either_order(slow):
     starts = [ENABLE + 0.2e-6] * 8
     starts[slow] = ENABLE + 1.0e-6
-    figures = measure.wake_figures(wake_table(starts, ENABLE + 0.3e-6, 3e-6))
+    figures = measure.wake_figures(wake_table(starts, ENABLE + 0.3e-6, 3e-6))[0]
     expected = 1.0 + TAU * math.log(100) * 1e6
     assert figures["wake_us"] == pytest.approx(expected, rel=3e-3)
 
 
 def test_wake_waits_for_a_slow_line():
-    figures = measure.wake_figures(wake_table([ENABLE + 0.2e-6] * 8, ENABLE + 1.5e-6, 4e-6))
+    figures = measure.wake_figures(wake_table([ENABLE + 0.2e-6] * 8, ENABLE + 1.5e-6, 4e-6))[0]
     expected = 1.5 + TAU * math.log(1.0 / measure.LINE_BAND_V) * 1e6
     assert figures["wake_us"] == pytest.approx(expected, rel=3e-3)
 
 
 def test_wake_waits_for_slow_outputs_behind_a_fast_line():
-    figures = measure.wake_figures(wake_table([ENABLE + 0.4e-6] * 8, ENABLE + 0.1e-6, 4e-6))
+    figures = measure.wake_figures(wake_table([ENABLE + 0.4e-6] * 8, ENABLE + 0.1e-6, 4e-6))[0]
     expected = 0.4 + TAU * math.log(100) * 1e6
     assert figures["wake_us"] == pytest.approx(expected, rel=3e-3)
 
 
 def test_ready_margin_sign():
     starts = [ENABLE + 0.2e-6] * 8
-    late = measure.wake_figures(wake_table(starts, ENABLE + 0.2e-6, 3.0e-6))
-    early = measure.wake_figures(wake_table(starts, ENABLE + 0.2e-6, 0.8e-6))
+    late = measure.wake_figures(wake_table(starts, ENABLE + 0.2e-6, 3.0e-6))[0]
+    early = measure.wake_figures(wake_table(starts, ENABLE + 0.2e-6, 0.8e-6))[0]
     assert late["ready_margin_us"] > 1.5
     assert early["ready_margin_us"] < -0.3
 
 
 def test_supply_current_and_line_figures():
     starts = [ENABLE + 0.2e-6] * 8
-    figures = measure.wake_figures(wake_table(starts, ENABLE + 0.2e-6, 3e-6))
+    figures = measure.wake_figures(wake_table(starts, ENABLE + 0.2e-6, 3e-6))[0]
     assert figures["iq_ua"] == pytest.approx(151.0, rel=1e-6)
     assert figures["vline_v"] == pytest.approx(1.0, abs=1e-6)
     assert figures["line_err_mv"] < 0.01
@@ -323,3 +325,142 @@ def test_power_down_with_no_enable_edge_fails():
              "i(vdda)": np.zeros_like(time), "i(vddd)": np.zeros_like(time)}
     with pytest.raises(measure.MeasureError):
         measure.power_down_currents(table)
+
+
+def two_wake_table(line_starts, ref_ok_pulses=1, release=True):
+    """Wakes at 0.5 us and 5.5 us, en low in between, each with its own line delay."""
+    time = np.arange(0, 10e-6, STEP)
+    enables = (0.5e-6, 5.5e-6)
+    en = np.where(((time >= 0.5e-6) & (time < 4.5e-6)) | (time >= 5.5e-6), 1.8, 0.0)
+    table = {"time": time, "v(en)": en, "v(xdut.xanalog.vref)": np.full_like(time, 1.0),
+             "i(vdda)": np.full_like(time, -150e-6), "i(vddd)": np.full_like(time, -1e-6)}
+    line = np.zeros_like(time)
+    ready = np.zeros_like(time)
+    ref_ok = np.zeros_like(time)
+    buf_en = np.zeros_like(time)
+    currents = np.zeros_like(time)
+    for start, stop, delay in zip(enables, (4.5e-6, 10e-6), line_starts):
+        span = (time >= start) & (time < stop)
+        line[span] = exponential(time[span], start + delay, TAU, 1.0)
+        currents[span] = exponential(time[span], start + 0.2e-6, TAU, 10e-6)
+        ready[span] = np.where(time[span] >= start + 2.5e-6, 1.8, 0.0)
+        buf_en[span] = np.where(release & (time[span] >= start + 0.6e-6), 1.8, 0.0)
+        for pulse in range(ref_ok_pulses):
+            rise = start + 0.2e-6 + pulse * 40e-9
+            ref_ok[(time >= rise) & (time < rise + 20e-9)] = 1.8
+        ref_ok[span & (time >= start + 0.2e-6 + ref_ok_pulses * 40e-9)] = 1.8
+        ref_ok[span & (time >= start + 0.2e-6 + (ref_ok_pulses - 1) * 40e-9)] = 1.8
+    table.update({"v(line4)": line, "v(ready)": ready, "v(xdut.ref_ok)": ref_ok, "v(xdut.buf_en)": buf_en})
+    for index in range(8):
+        table[f"i(vcol{index})"] = -currents
+    return table
+
+
+@pytest.mark.parametrize("slow", [0, 1])
+def test_each_wake_is_measured_in_either_order(slow):
+    delays = [0.2e-6, 0.2e-6]
+    delays[slow] = 1.0e-6
+    figures = measure.wake_figures(two_wake_table(delays))
+    assert len(figures) == 2
+    expected = [(delay + TAU * math.log(1.0 / measure.LINE_BAND_V)) * 1e6 for delay in delays]
+    assert [wake["wake_us"] for wake in figures] == pytest.approx(expected, rel=3e-3)
+    assert [wake["en_to_ready_us"] for wake in figures] == pytest.approx([2.5, 2.5], abs=2e-3)
+
+
+def test_control_edges_are_counted():
+    figures = measure.wake_figures(two_wake_table([0.2e-6, 0.2e-6], ref_ok_pulses=3))
+    assert [wake["ref_ok_rises"] for wake in figures] == [3, 3]
+    assert [wake["release_rises"] for wake in figures] == [1, 1]
+
+
+def test_wake_with_no_ref_ok_fails():
+    table = two_wake_table([0.2e-6, 0.2e-6])
+    table["v(xdut.ref_ok)"] = np.zeros_like(table["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.wake_figures(table)
+
+
+def test_wake_with_no_release_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.wake_figures(two_wake_table([0.2e-6, 0.2e-6], release=False))
+
+
+def test_excursion_of_a_plain_approach_is_zero():
+    time = np.arange(0, 2e-6, STEP)
+    assert measure.excursion_pct(exponential(time, 0.1e-6, TAU, 1.0), 1.0) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("dip", [0.07, 0.03])
+def test_excursion_of_a_dip_after_the_approach(dip):
+    time = np.arange(0, 3e-6, STEP)
+    line = np.interp(time, [0, 0.5e-6, 0.6e-6, 0.9e-6, 1.5e-6], [0, 0.97, 0.97, 0.97 - dip, 1.0])
+    assert measure.excursion_pct(line, 1.0) == pytest.approx(100 * dip, rel=1e-3)
+
+
+def test_excursion_counts_an_overshoot_through_vref():
+    time = np.arange(0, 3e-6, STEP)
+    line = np.interp(time, [0, 0.5e-6, 0.8e-6, 1.5e-6], [0, 1.015, 1.015, 1.0])
+    assert measure.excursion_pct(line, 1.0) == pytest.approx(1.5, abs=0.1)
+
+
+def test_excursion_of_a_line_that_never_arrives_fails():
+    time = np.arange(0, 2e-6, STEP)
+    with pytest.raises(measure.MeasureError):
+        measure.excursion_pct(exponential(time, 0.1e-6, TAU, 0.9), 1.0)
+
+
+def modes_table(stale_ready_ns=(0.0, 0.0), back_after_us=(0.5, 1.0)):
+    """A first wake, then an en glitch at 4 us and a VDDA dip at 9 us to 10 us.
+
+    After each event the outputs go dead and come back `back_after_us` after its end, and ready
+    stays high for `stale_ready_ns` after the outputs die before falling, then rises with them.
+    """
+    time = np.arange(0, 15e-6, STEP)
+    en = np.where((time >= 0.2e-6) & ~((time >= 4e-6) & (time < 4.05e-6)), 1.8, 0.0)
+    supply = np.where((time >= 9e-6) & (time < 10e-6), 1.0, 1.8)
+    alive = np.where(time >= 0.5e-6, 1.0, 0.0)
+    ready = np.where(time >= 2e-6, 1.8, 0.0)
+    for (start, end), stale, back in zip(((4e-6, 4.05e-6), (9e-6, 10e-6)), stale_ready_ns, back_after_us):
+        dead = (time >= start) & (time < end + back * 1e-6)
+        alive[dead] = 0.0
+        ready[(time >= start + stale * 1e-9) & (time < end + back * 1e-6 + 0.1e-6)] = 0.0
+    table = {"time": time, "v(en)": en, "v(pd)": np.zeros_like(time), "v(vdda)": supply,
+             "v(ready)": ready, "v(line4)": alive, "v(xdut.xanalog.vref)": np.full_like(time, 1.0)}
+    for index in range(8):
+        table[f"i(vcol{index})"] = -10e-6 * alive
+    return table
+
+
+@pytest.mark.parametrize("stale", [(150.0, 0.0), (0.0, 150.0)])
+def test_ready_invalid_time_of_each_event_in_either_order(stale):
+    figures = measure.mode_figures(modes_table(stale_ready_ns=stale))
+    assert len(figures) == 2
+    assert [event["ready_invalid_ns"] for event in figures] == pytest.approx(list(stale), abs=2.0)
+
+
+@pytest.mark.parametrize("backs", [(0.5, 1.5), (1.5, 0.5)])
+def test_recovery_of_each_event_in_either_order(backs):
+    figures = measure.mode_figures(modes_table(back_after_us=backs))
+    assert [event["recovery_us"] for event in figures] == pytest.approx([b + 0.1 for b in backs], abs=5e-3)
+
+
+def test_outputs_that_never_return_fail():
+    table = modes_table()
+    table["v(line4)"][table["time"] >= 9e-6] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.mode_figures(table)
+
+
+def test_ready_that_never_returns_fails():
+    table = modes_table()
+    table["v(ready)"][table["time"] >= 9e-6] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.mode_figures(table)
+
+
+def test_run_with_no_mode_change_fails():
+    table = modes_table()
+    table["v(en)"] = np.where(table["time"] >= 0.2e-6, 1.8, 0.0)
+    table["v(vdda)"] = np.full_like(table["time"], 1.8)
+    with pytest.raises(measure.MeasureError):
+        measure.mode_figures(table)

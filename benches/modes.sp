@@ -1,0 +1,73 @@
+modes: whole macro through en glitches after ready, pd during a wake and VDDA dips after ready
+.param vdd=1.8 vddd=1.8 vcol=1.5
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include spice/menbias.spice
+.include spice/loads.spice
+.include spice/menbias_seq_cosim.spice
+
+* VDDA to 0 V, 1.0 V and 1.4 V for 1 us with 100 ns edges
+vdda vdda 0 pwl(0 {vdd} 33.5u {vdd} 33.6u 0 34.6u 0 34.7u {vdd}
++ 38.5u {vdd} 38.6u 1.0 39.6u 1.0 39.7u {vdd}
++ 43.5u {vdd} 43.6u 1.4 44.6u 1.4 44.7u {vdd})
+vddd vddd 0 {vddd}
+
+* clock edges at 20.5 ns past each 100 ns
+vclk clk_drive 0 pulse(0 {vddd} 20n 1n 1n 49n 100n)
+rclk clk_drive clk 1k
+
+* en low for 20 ns and 90 ns between clock edges, 50 ns and 150 ns across one, then 1 us twice
+ven en_drive 0 pwl(0 0 0.2u 0 0.201u {vddd}
++ 4.03u {vddd} 4.031u 0 4.05u 0 4.051u {vddd}
++ 8.0u {vddd} 8.001u 0 8.05u 0 8.051u {vddd}
++ 12.025u {vddd} 12.026u 0 12.115u 0 12.116u {vddd}
++ 16.05u {vddd} 16.051u 0 16.2u 0 16.201u {vddd}
++ 20u {vddd} 20.001u 0 21u 0 21.001u {vddd}
++ 26u {vddd} 26.001u 0 27u 0 27.001u {vddd})
+ren en_drive en 1k
+
+* pd high for 200 ns and 2 us, 0.8 us into the wakes that follow the 1 us en lows
+vpd pd_drive 0 pwl(0 0 21.8u 0 21.801u {vddd} 22u {vddd} 22.001u 0
++ 27.8u 0 27.801u {vddd} 29.8u {vddd} 29.801u 0)
+rpd pd_drive pd 1k
+
+* count = 20
+rcount0 count0 0 1k
+rcount1 count1 0 1k
+rcount2 count2 vddd 1k
+rcount3 count3 0 1k
+rcount4 count4 vddd 1k
+rcount5 count5 0 1k
+
+xdut vdda vddd 0 clk pd en count0 count1 count2 count3 count4 count5 ready iout0 iout1 iout2 iout3
++ iout4 iout5 iout6 iout7 vline menbias
+cready ready 0 10f
+
+* line, four sections
+xline vline line4 0 line_load
+
+* columns, 5 pF each, held through 1 kohm
+xcol0 iout0 col0 0 column_load
+vcol0 col0 0 {vcol}
+xcol1 iout1 col1 0 column_load
+vcol1 col1 0 {vcol}
+xcol2 iout2 col2 0 column_load
+vcol2 col2 0 {vcol}
+xcol3 iout3 col3 0 column_load
+vcol3 col3 0 {vcol}
+xcol4 iout4 col4 0 column_load
+vcol4 col4 0 {vcol}
+xcol5 iout5 col5 0 column_load
+vcol5 col5 0 {vcol}
+xcol6 iout6 col6 0 column_load
+vcol6 col6 0 {vcol}
+xcol7 iout7 col7 0 column_load
+vcol7 col7 0 {vcol}
+
+.control
+save v(en) v(pd) v(vdda) v(ready) v(line4) v(xdut.xanalog.vref) i(vcol0) i(vcol1) i(vcol2) i(vcol3) i(vcol4) i(vcol5) i(vcol6) i(vcol7)
+tran 2n 48.5u 0 2n
+set wr_singlescale
+set wr_vecnames
+wrdata modes.dat v(en) v(pd) v(vdda) v(ready) v(line4) v(xdut.xanalog.vref) i(vcol0) i(vcol1) i(vcol2) i(vcol3) i(vcol4) i(vcol5) i(vcol6) i(vcol7)
+.endc
+.end
