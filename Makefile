@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl wake signoff unit test clean
+.PHONY: all netlists rtl wake crossings signoff unit test clean
 
 all: netlists rtl
 
@@ -25,6 +25,15 @@ build/menbias_seq.vvp: rtl/menbias_seq.sv
 
 wake: all
 	signoff sim signoff/menbias.toml wake --corner tt
+
+# shortest bench of each block at the crossings, outside CI; figures go to doc/crossings.rst
+CROSSINGS := ss_cold_rlow,ss_hot_low,ff_cold_low,ff_hot_low,ff_hot_rhigh,sf,fs
+CROSSING_BENCHES := bank loop follow step pd monitor wake
+
+crossings: all
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	    signoff sim signoff/crossings/menbias_crossings.toml $$bench --corner $(CROSSINGS) -j 4 \
+	        --out build/crossings/$$bench || status=1; done; exit $$status
 
 signoff: all
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
