@@ -1,5 +1,5 @@
-buffer follower dc sweep on the line
-.param vdd=1.8
+buffer follower dc sweep on the line around vref
+.param vdd=1.8 span=0.075
 .include spice/loads.spice
 
 vdda VDDA 0 {vdd}
@@ -11,8 +11,14 @@ xbuf VDDA 0 pbias VDDA 0 vinp vout vout menbias_buffer
 
 xline vout line 0 line_load
 
+* span as a node, so that the control block can read it
+vspan span 0 {span}
+
 .control
-dc vsrc 0.8 1.25 5m
+op
+let low = v(vref) - v(span)
+let high = v(vref) + v(span)
+dc vsrc $&low $&high 2.5m
 set wr_singlescale
 set wr_vecnames
 wrdata follow.dat v(src) v(line) v(vref)

@@ -13,43 +13,43 @@ C {ipin.sym} -400 -250 0 0 {name=p6 lab=vinp}
 C {ipin.sym} -400 -220 0 0 {name=p7 lab=vinn}
 C {opin.sym} -400 -190 0 0 {name=p8 lab=vout}
 T {bias copies} 0 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=Msw_tail L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=Msw_tail L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDDA}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=en_b}
 C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=sw_tail}
 C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=VDDA}
-T {standard-Vth switch, 2 mV drop at 4.4 uA} 60 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=Mcopy_tail L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {standard-Vth switch, off in power-down} 60 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=Mcopy_tail L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l5 lab=sw_tail}
 C {lab_pin.sym} -20 -200 0 0 {name=l6 lab=pbias}
 C {lab_pin.sym} 20 -170 0 1 {name=l7 lab=nbias_tail}
 C {lab_pin.sym} 20 -200 0 1 {name=l8 lab=VDDA}
-T {0.4 of the reference device, 4.4 uA} 60 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mdiode_tail L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {0.4 of the reference unit, 4 uA} 60 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mdiode_tail L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l9 lab=nbias_tail}
 C {lab_pin.sym} -20 0 0 0 {name=l10 lab=nbias_tail}
 C {lab_pin.sym} 20 30 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l12 lab=VSS}
-T {same size as each tail sink} 60 -40 0 0 0.2 0.2 {}
+T {half of Mtail} 60 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=Mclamp_tail L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l13 lab=nbias_tail}
 C {lab_pin.sym} -20 200 0 0 {name=l14 lab=en_b}
 C {lab_pin.sym} 20 230 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l16 lab=VSS}
-T {minimum, holds the tails off in power-down} 60 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=Msw_sink L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {minimum, holds the tail off in power-down} 60 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=Msw_sink L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -430 0 1 {name=l17 lab=VDDA}
 C {lab_pin.sym} 280 -400 0 0 {name=l18 lab=en_b}
 C {lab_pin.sym} 320 -370 0 1 {name=l19 lab=sw_sink}
 C {lab_pin.sym} 320 -400 0 1 {name=l20 lab=VDDA}
 T {as Msw_tail} 360 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -200 0 0 {name=Mcopy_sink L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -200 0 0 {name=Mcopy_sink L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -230 0 1 {name=l21 lab=sw_sink}
 C {lab_pin.sym} 280 -200 0 0 {name=l22 lab=pbias}
 C {lab_pin.sym} 320 -170 0 1 {name=l23 lab=nbias_sink}
 C {lab_pin.sym} 320 -200 0 1 {name=l24 lab=VDDA}
-T {as Mcopy_tail, 4.4 uA} 360 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=Mdiode_sink L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {as Mcopy_tail, 4 uA} 360 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=Mdiode_sink L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l25 lab=nbias_sink}
 C {lab_pin.sym} 280 0 0 0 {name=l26 lab=nbias_sink}
 C {lab_pin.sym} 320 30 0 1 {name=l27 lab=VSS}
@@ -62,59 +62,48 @@ C {lab_pin.sym} 320 230 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 320 200 0 1 {name=l32 lab=VSS}
 T {minimum, holds the sink off in power-down} 360 160 0 0 0.2 0.2 {}
 T {first stage} 900 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -400 0 0 {name=Mload_n L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -400 0 0 {name=Mload_n L=3 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -430 0 1 {name=l33 lab=VDDA}
 C {lab_pin.sym} 880 -400 0 0 {name=l34 lab=mirror}
 C {lab_pin.sym} 920 -370 0 1 {name=l35 lab=mirror}
 C {lab_pin.sym} 920 -400 0 1 {name=l36 lab=VDDA}
-T {mirror diode, strong inversion for matching, L = 2 for gain} 960 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -400 0 0 {name=Mload_p L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {mirror diode, 72 um2 for matching, wide enough that mirror sits near first} 960 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -400 0 0 {name=Mload_p L=3 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -430 0 1 {name=l37 lab=VDDA}
 C {lab_pin.sym} 1180 -400 0 0 {name=l38 lab=mirror}
 C {lab_pin.sym} 1220 -370 0 1 {name=l39 lab=first}
 C {lab_pin.sym} 1220 -400 0 1 {name=l40 lab=VDDA}
 T {matches Mload_n} 1260 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -200 0 0 {name=Mup_n L=0.5 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -200 0 0 {name=Mup_n L=0.5 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -230 0 1 {name=l41 lab=mirror}
 C {lab_pin.sym} 880 -200 0 0 {name=l42 lab=vinn}
 C {lab_pin.sym} 920 -170 0 1 {name=l43 lab=mid_n}
 C {lab_pin.sym} 920 -200 0 1 {name=l44 lab=VSS}
 T {matches Mup_p} 960 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -200 0 0 {name=Mup_p L=0.5 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -200 0 0 {name=Mup_p L=0.5 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -230 0 1 {name=l45 lab=first}
 C {lab_pin.sym} 1180 -200 0 0 {name=l46 lab=vinp}
 C {lab_pin.sym} 1220 -170 0 1 {name=l47 lab=mid_p}
 C {lab_pin.sym} 1220 -200 0 1 {name=l48 lab=VSS}
-T {weak inversion, gm 110 uS, so the Cc midpoint is near 9 kohm} 1260 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=Mlow_n L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {weak inversion on 12 uA, gm near 3.5 times Gm1} 1260 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=Mlow_n L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l49 lab=mid_n}
 C {lab_pin.sym} 880 0 0 0 {name=l50 lab=vinn}
-C {lab_pin.sym} 920 30 0 1 {name=l51 lab=tail_n}
+C {lab_pin.sym} 920 30 0 1 {name=l51 lab=tail}
 C {lab_pin.sym} 920 0 0 1 {name=l52 lab=VSS}
 T {matches Mlow_p} 960 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=Mlow_p L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=Mlow_p L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l53 lab=mid_p}
 C {lab_pin.sym} 1180 0 0 0 {name=l54 lab=vinp}
-C {lab_pin.sym} 1220 30 0 1 {name=l55 lab=tail_p}
+C {lab_pin.sym} 1220 30 0 1 {name=l55 lab=tail}
 C {lab_pin.sym} 1220 0 0 1 {name=l56 lab=VSS}
-T {vgs 0.65 V at 4.4 uA, so the tail stays near 0.14 V at vinp = 0.8 V} 1260 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=Mtail_n L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 170 0 1 {name=l57 lab=tail_n}
+T {small, since its Cgs on the tail node costs gain margin near 20 MHz; vgs 0.65 V at ss_cold leaves the tail 0.1 V at vinp = 0.75 V} 1260 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=Mtail L=4 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 170 0 1 {name=l57 lab=tail}
 C {lab_pin.sym} 880 200 0 0 {name=l58 lab=nbias_tail}
 C {lab_pin.sym} 920 230 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 920 200 0 1 {name=l60 lab=VSS}
-T {4.4 uA, vdsat 80 mV} 960 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=Mtail_p L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 170 0 1 {name=l61 lab=tail_p}
-C {lab_pin.sym} 1180 200 0 0 {name=l62 lab=nbias_tail}
-C {lab_pin.sym} 1220 230 0 1 {name=l63 lab=VSS}
-C {lab_pin.sym} 1220 200 0 1 {name=l64 lab=VSS}
-T {matches Mtail_n} 1260 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 0 0 0 {name=Rdegen L=150 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 -30 0 1 {name=l65 lab=tail_p}
-C {lab_pin.sym} 1500 30 0 1 {name=l66 lab=tail_n}
-C {lab_pin.sym} 1480 0 0 0 {name=l67 lab=VSS}
-T {150 kohm holds Gm1 near 12 uS, a tenth of the Mup_p gm, to damp the Cc loop} 1540 -40 0 0 0.2 0.2 {}
+T {one tail for the pair, so its mismatch is common mode; 8 uA, vdsat 95 mV at tt} 960 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -400 0 0 {name=Mclamp_first L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -430 0 1 {name=l68 lab=VDDA}
 C {lab_pin.sym} 1480 -400 0 0 {name=l69 lab=en}
@@ -127,29 +116,62 @@ C {lab_pin.sym} 1780 -400 0 0 {name=l73 lab=en}
 C {lab_pin.sym} 1820 -370 0 1 {name=l74 lab=mirror}
 C {lab_pin.sym} 1820 -400 0 1 {name=l75 lab=VDDA}
 T {minimum, keeps the mirror from floating in power-down} 1860 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -200 0 0 {name=Cc model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -200 0 0 {name=Mpull_p L=4 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 -230 0 1 {name=l98 lab=VDDA}
+C {lab_pin.sym} 1780 -200 0 0 {name=l99 lab=pbias}
+C {lab_pin.sym} 1820 -170 0 1 {name=l100 lab=first}
+C {lab_pin.sym} 1820 -200 0 1 {name=l101 lab=VDDA}
+T {0.25 of the unit, 2.5 uA; while Mup_p starves in a slew it lifts first, so the slew stays near (Itail - Ipull)/Cc and mid_p is not bootstrapped} 1860 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=Mpull_n L=4 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 1 {name=l102 lab=VDDA}
+C {lab_pin.sym} 1780 0 0 0 {name=l103 lab=pbias}
+C {lab_pin.sym} 1820 30 0 1 {name=l104 lab=mirror}
+C {lab_pin.sym} 1820 0 0 1 {name=l105 lab=VDDA}
+T {matches Mpull_p} 1860 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=Mmid_p L=4 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 170 0 1 {name=l106 lab=mid_p}
+C {lab_pin.sym} 1180 200 0 0 {name=l107 lab=nbias_tail}
+C {lab_pin.sym} 1220 230 0 1 {name=l108 lab=VSS}
+C {lab_pin.sym} 1220 200 0 1 {name=l109 lab=VSS}
+T {twice Mdiode_tail, 8 uA; Mup_p then carries 12 uA, so Gm1/gm_up stays near 0.3 and the loop through Cc keeps 8 dB of gain margin} 1260 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=Mmid_n L=4 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 170 0 1 {name=l110 lab=mid_n}
+C {lab_pin.sym} 1480 200 0 0 {name=l111 lab=nbias_tail}
+C {lab_pin.sym} 1520 230 0 1 {name=l112 lab=VSS}
+C {lab_pin.sym} 1520 200 0 1 {name=l113 lab=VSS}
+T {matches Mmid_p} 1560 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2100 -200 0 0 {name=Rsnub L=0.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 -230 0 1 {name=l114 lab=vout}
+C {lab_pin.sym} 2100 -170 0 1 {name=l115 lab=snub}
+C {lab_pin.sym} 2080 -200 0 0 {name=l116 lab=VSS}
+T {1.5 kohm, damps the loop through Cc near 100 MHz when the line is absent} 2140 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=Csnub model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 -30 0 1 {name=l117 lab=snub}
+C {lab_pin.sym} 2100 30 0 1 {name=l118 lab=VSS}
+T {3.2 pF, bottom plate on VSS} 2140 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -200 0 0 {name=Cc model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -230 0 1 {name=l76 lab=mid_p}
 C {lab_pin.sym} 1500 -170 0 1 {name=l77 lab=vout}
-T {1.15 pF, crossover 1.4 MHz with Gm1; bottom plate on the driven output} 1540 -240 0 0 0.2 0.2 {}
+T {3.2 pF, crossover 4.3 MHz with Gm1 at tt; bottom plate on the driven output} 1540 -240 0 0 0.2 0.2 {}
 T {output stage} 600 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=Msw_out L=0.25 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -430 0 1 {name=l78 lab=VDDA}
 C {lab_pin.sym} 580 -400 0 0 {name=l79 lab=en_b}
 C {lab_pin.sym} 620 -370 0 1 {name=l80 lab=out_src}
 C {lab_pin.sym} 620 -400 0 1 {name=l81 lab=VDDA}
-T {12 mV drop at 95 uA, L = 0.25 keeps its off leakage near 10 pA at ff_hot} 660 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 0 {name=Mout L=2 W=40 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {9 mV drop at 64 uA, L = 0.25 keeps its off leakage near 10 pA at ff_hot} 660 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 0 {name=Mout L=0.6 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 1 {name=l82 lab=out_src}
 C {lab_pin.sym} 580 -200 0 0 {name=l83 lab=first}
 C {lab_pin.sym} 620 -170 0 1 {name=l84 lab=vout}
 C {lab_pin.sym} 620 -200 0 1 {name=l85 lab=VDDA}
-T {20 fingers of Mload_p, so first sits near mirror at the 20:1 sink} 660 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=Msink L=1 W=40 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {L = 0.6 balances the output stage gain against C1 and the step overshoot} 660 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=Msink L=2 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l86 lab=vout}
 C {lab_pin.sym} 580 0 0 0 {name=l87 lab=nbias_sink}
 C {lab_pin.sym} 620 30 0 1 {name=l88 lab=VSS}
 C {lab_pin.sym} 620 0 0 1 {name=l89 lab=VSS}
-T {20 times Mdiode_sink, about 94 uA, sets the falling slew on the line} 660 -40 0 0 0.2 0.2 {}
+T {16 times Mdiode_sink, 64 uA, sets the falling slew on the line; L = 2 for gain} 660 -40 0 0 0.2 0.2 {}
 T {wire estimates} 0 400 0 0 0.3 0.3 {}
 C {capa.sym} 0 500 0 0 {name=CW1 m=1 value=10f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 0 470 0 1 {name=l90 lab=first}
