@@ -1,4 +1,4 @@
-buffer follower dc sweep on the line around vref
+buffer follower dc sweeps on the line, around vref and over 0.8 to 1.25 V
 .param vdd=1.8 span=0.075
 .include spice/loads.spice
 
@@ -22,5 +22,7 @@ dc vsrc $&low $&high 2.5m
 set wr_singlescale
 set wr_vecnames
 wrdata follow.dat v(src) v(line) v(vref)
+dc vsrc 0.8 1.25 5m
+wrdata follow_wide.dat v(src) v(line) v(vref)
 .endc
 .end

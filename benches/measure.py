@@ -428,7 +428,8 @@ def bench_lines(bench, folder):
     if bench == "step":
         return [("settle_us", value) for value in step_settle_times(table("step.dat"))]
     if bench == "follow":
-        return [("follow_err_mv", follow_error_mv(table("follow.dat")))]
+        return [("follow_err_mv", follow_error_mv(table("follow.dat"))),
+                ("wide_err_mv", follow_error_mv(table("follow_wide.dat")))]
     if bench == "bank":
         currents, deviation = bank_figures(table("bank.dat"))
         return [("iout_ua", value) for value in currents] + [("iout_dev_pct", deviation)]
