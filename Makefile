@@ -6,9 +6,9 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl wake signoff unit test clean
+.PHONY: all netlists rtl seq wake signoff unit test clean
 
-all: netlists rtl
+all: netlists rtl seq
 
 netlists: $(NETLISTS)
 
@@ -22,6 +22,15 @@ rtl: build/menbias_seq.vvp
 build/menbias_seq.vvp: rtl/menbias_seq.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
+
+seq: build/menbias_seq.spice
+
+build/menbias_seq.json: rtl/menbias_seq.sv scripts/seq_synth.tcl
+	@mkdir -p build
+	yosys -q -l build/menbias_seq.yosys.log -c scripts/seq_synth.tcl
+
+build/menbias_seq.spice: build/menbias_seq.json scripts/seq_netlist.py
+	python3 scripts/seq_netlist.py $< $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice $@
 
 wake: all
 	signoff sim signoff/menbias.toml wake --corner tt

@@ -3,7 +3,11 @@ pd: whole macro in power-down, clock running, supply current of VDDA and VDDD
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include spice/menbias.spice
 .include spice/loads.spice
-.include spice/menbias_seq_cosim.spice
+.include build/menbias_seq.spice
+
+* the sequencer's flops take the wrong state at clock edges under the default truncation
+* tolerance at these time steps, so it is tightened in every bench with logic
+.option trtol=1
 
 * supplies
 vdda vdda 0 {vdd}
@@ -28,11 +32,6 @@ rcount5 count5 0 1k
 xdut vdda vddd 0 clk pd en count0 count1 count2 count3 count4 count5 ready iout0 iout1 iout2 iout3
 + iout4 iout5 iout6 iout7 vline menbias
 cready ready 0 10f
-
-* the clock gate at the pin, as the sequencer's clk and not pd maps to one and2b cell; the flops
-* behind it are co-simulated and draw nothing, so their share of the current is not in this figure
-xclock_gate pd clk 0 0 vddd vddd gated_clk sky130_fd_sc_hd__and2b_1
-cgated_clk gated_clk 0 20f
 
 * line, four sections
 xline vline line4 0 line_load

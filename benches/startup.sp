@@ -3,7 +3,11 @@ startup: reference start-up from VDDA ramps of 1 us and 100 us with en high, fro
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include spice/menbias.spice
 .include spice/loads.spice
-.include spice/menbias_seq_cosim.spice
+.include build/menbias_seq.spice
+
+* the sequencer's flops take the wrong state at clock edges under the default truncation
+* tolerance at these time steps, so it is tightened in every bench with logic
+.option trtol=1
 
 * VDDD up throughout, VDDA ramps in 1 us, drops, ramps in 100 us
 vdda vdda 0 pwl(0 0 1u 0 2u {vdd} 20u {vdd} 20.1u 0 25u 0 125u {vdd})

@@ -3,7 +3,11 @@ wake: whole macro from enable with the sequencer co-simulated, line and columns 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include spice/menbias.spice
 .include spice/loads.spice
-.include spice/menbias_seq_cosim.spice
+.include build/menbias_seq.spice
+
+* the sequencer's flops take the wrong state at clock edges under the default truncation
+* tolerance at these time steps, so it is tightened in every bench with logic
+.option trtol=1
 
 * supplies
 vdda vdda 0 {vdd}

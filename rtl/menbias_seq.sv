@@ -14,8 +14,14 @@ module menbias_seq (
     // A plain gate, not a latch gate, so that nothing toggles in power-down.
     // pd falling while clk is high gives a short first edge; only the reset
     // synchroniser can see it, because every other flop holds 0 then.
+    // Synthesis takes the gate and the output drivers as named cells, so that
+    // the clock sees exactly one cell and ready exactly one gate after ref_ok.
     logic gated_clk;
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__and2b_1 clock_gate (.A_N(pd), .B(clk), .X(gated_clk));
+`else
     assign gated_clk = clk & ~pd;
+`endif
 
     logic reset;
     assign reset = pd | ~en;
@@ -29,37 +35,49 @@ module menbias_seq (
     logic running;
     assign running = run_sync[1];
 
-    // ref_ok synchroniser
-    logic [1:0] ref_sync;
+    // ref_ok synchroniser and its last samples
+    // The detector may toggle before the reference holds, so ref_ok is taken
+    // only once three synchronised samples in a row are high.
+    logic [3:0] ref_sync;
     always_ff @(posedge gated_clk or posedge reset)
-        if (reset) ref_sync <= 2'b00;
-        else       ref_sync <= {ref_sync[0], ref_ok};
+        if (reset) ref_sync <= 4'b0000;
+        else       ref_sync <= {ref_sync[2:0], ref_ok};
 
-    logic ref_good;
-    assign ref_good = ref_sync[1];
+    logic ref_held;
+    assign ref_held = &ref_sync[3:1];
 
     // sequence
-    // count is sampled on the edge that sets buf_en. ready rises count edges
-    // later, and count = 0 behaves as 1 (ready on the next edge).
+    // count is sampled on the edge that sets buf_en, and ready rises count
+    // edges later. count = 0 behaves as 1.
     logic       released;
+    logic       ready_reg;
     logic [5:0] remaining;
     always_ff @(posedge gated_clk or posedge reset)
         if (reset) begin
             released  <= 1'b0;
-            ready     <= 1'b0;
+            ready_reg <= 1'b0;
             remaining <= 6'd0;
-        end else if (!running || !ref_good) begin
+        end else if (!running || !ref_held) begin
             released  <= 1'b0;
-            ready     <= 1'b0;
+            ready_reg <= 1'b0;
         end else if (!released) begin
             released  <= 1'b1;
             remaining <= count;
-        end else if (!ready) begin
-            if (remaining <= 6'd1) ready <= 1'b1;
+        end else if (!ready_reg) begin
+            if (remaining <= 6'd1) ready_reg <= 1'b1;
             else                   remaining <= remaining - 6'd1;
         end
 
+    // outputs
+    // ready drops with ref_ok at once, ahead of the synchroniser.
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__buf_2 stup_rel_driver (.A(released), .X(stup_rel));
+    sky130_fd_sc_hd__buf_2 buf_en_driver (.A(released), .X(buf_en));
+    sky130_fd_sc_hd__and2_2 ready_gate (.A(ready_reg), .B(ref_ok), .X(ready));
+`else
     assign stup_rel = released;
     assign buf_en   = released;
+    assign ready    = ready_reg & ref_ok;
+`endif
 
 endmodule

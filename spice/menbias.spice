@@ -27,7 +27,7 @@ cw_vcas vcas VSS 10f
 xanalog VDDA VDDD VSS pd en stup_rel buf_en ref_ok iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
 + vline menbias_analog
 xseq VDDD VSS clk en pd ref_ok count0 count1 count2 count3 count4 count5 stup_rel buf_en ready
-+ menbias_seq_cosim
++ menbias_seq
 
 * wire estimates to the sequencer
 cw_ref_ok ref_ok VSS 10f
