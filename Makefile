@@ -6,9 +6,9 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl wake crossings signoff unit test clean
+.PHONY: all netlists rtl seq wake crossings opinfo signoff unit test clean
 
-all: netlists rtl
+all: netlists rtl seq
 
 netlists: $(NETLISTS)
 
@@ -23,8 +23,21 @@ build/menbias_seq.vvp: rtl/menbias_seq.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
 
+seq: build/menbias_seq.spice
+
+build/menbias_seq.json: rtl/menbias_seq.sv scripts/seq_synth.tcl
+	@mkdir -p build
+	yosys -q -l build/menbias_seq.yosys.log -c scripts/seq_synth.tcl
+
+build/menbias_seq.spice: build/menbias_seq.json scripts/seq_netlist.py
+	python3 scripts/seq_netlist.py $< $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice $@
+
 wake: all
 	signoff sim signoff/menbias.toml wake --corner tt
+
+# device operating points, which exist only in the schematic netlist
+opinfo: all
+	signoff sim signoff/menbias.toml opinfo --corner tt,ss_cold,ff_hot --schematic --out build/opinfo
 
 # shortest bench of each block at the crossings, outside CI; figures go to doc/crossings.rst
 CROSSINGS := ss_cold_rlow,ss_hot_low,ff_cold_low,ff_hot_low,ff_hot_rhigh,sf,fs
@@ -44,6 +57,7 @@ unit:
 	python3 -m pytest -q tests
 
 test: signoff
+	$(MAKE) opinfo
 	$(MAKE) unit
 
 clean:

@@ -3,7 +3,11 @@ modes: whole macro through en glitches after ready, pd during a wake and VDDA di
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include spice/menbias.spice
 .include spice/loads.spice
-.include spice/menbias_seq_cosim.spice
+.include build/menbias_seq.spice
+
+* the sequencer's flops take the wrong state at clock edges under the default truncation
+* tolerance at these time steps, so it is tightened in every bench with logic
+.option trtol=1
 
 * VDDA to 0 V, 1.0 V and 1.4 V for 1 us with 100 ns edges
 vdda vdda 0 pwl(0 {vdd} 33.5u {vdd} 33.6u 0 34.6u 0 34.7u {vdd}
