@@ -18,18 +18,18 @@ C {iopin.sym} -400 -100 0 0 {name=p11 lab=iout5}
 C {iopin.sym} -400 -70 0 0 {name=p12 lab=iout6}
 C {iopin.sym} -400 -40 0 0 {name=p13 lab=iout7}
 T {input and cascode bias} 0 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=M1 L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=M1 L=4 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -370 0 1 {name=l1 lab=nbias}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=pbias}
 C {lab_pin.sym} 20 -430 0 1 {name=l3 lab=VDDA}
 C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=VDDA}
-T {unit copy of the reference, 10 uA} 60 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=M2 L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {pbias unit copy, 10 uA} 60 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=M2 L=4 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -370 0 1 {name=l5 lab=vcas}
 C {lab_pin.sym} 180 -400 0 0 {name=l6 lab=pbias}
 C {lab_pin.sym} 220 -430 0 1 {name=l7 lab=VDDA}
 C {lab_pin.sym} 220 -400 0 1 {name=l8 lab=VDDA}
-T {half copy, 5 uA cascode bias} 260 -440 0 0 0.2 0.2 {}
+T {half of the pbias unit at L 4, 5 uA cascode bias} 260 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=M3 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 1 {name=l9 lab=vcas}
 C {lab_pin.sym} 180 -200 0 0 {name=l10 lab=vcas}

@@ -1,0 +1,45 @@
+monitor: VDDA supply monitor, VDDA ramped slowly down and back up with the reference on
+.param vdd=1.8 vddd=1.8 vlow=1.2
+.include spice/loads.spice
+
+* VDDA holds at vdd, falls to vlow in 60 us and comes back in 60 us, under 12 mV/us
+vdda vdda 0 pwl(0 {vdd} 5u {vdd} 65u {vlow} 70u {vlow} 130u {vdd} 140u {vdd})
+vddd vddd 0 {vddd}
+
+* en high throughout, start-up never released
+ven en_drive 0 {vddd}
+ren en_drive en 1k
+vpd pd_drive 0 0
+rpd pd_drive pd 1k
+vstup stup_drive 0 0
+rstup stup_drive stup_rel 1k
+vbufen bufen_drive 0 0
+rbufen bufen_drive buf_en 1k
+
+* blocks
+xref vdda 0 on arm pbias ncore vref det menbias_ref
+xmirror vdda 0 pbias nbias vcas iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 menbias_mirror
+xswitch vdda vddd 0 pd en stup_rel buf_en det ref_ok on arm buf_on buf_on_b pbias ncore nbias vcas
++ vline menbias_pdsw
+cline vline 0 20p
+
+* columns at 1 V
+xcol0 iout0 col 0 column_load
+xcol1 iout1 col 0 column_load
+xcol2 iout2 col 0 column_load
+xcol3 iout3 col 0 column_load
+xcol4 iout4 col 0 column_load
+xcol5 iout5 col 0 column_load
+xcol6 iout6 col 0 column_load
+xcol7 iout7 col 0 column_load
+vcol col 0 1.0
+
+.control
+save v(vdda) v(det) v(vref) v(xref.sense) v(xref.mon) v(xref.tap)
+tran 10n 140u 0 20n
+meas tran det_fall when v(det)=0.7 fall=1
+meas tran det_rise when v(det)=0.7 rise=1 from=5u
+meas tran trip_v find v(vdda) at=det_fall
+meas tran release_v find v(vdda) at=det_rise
+.endc
+.end
