@@ -461,3 +461,24 @@ C {lab_pin.sym} 1620 2130 0 1 {name=l75s lab=VSS}
 C {lab_pin.sym} 1620 2100 0 1 {name=l75b lab=VSS}
 T {minimum, 20 pF from 1.2 V to 10 mV in 0.43 us at ss,
 8 pA at ff 85 C when released} 1580 2150 0 0 0.2 0.2 {}
+T {wire estimates} -40 2300 0 0 0.3 0.3 {}
+C {capa.sym} 0 2400 0 0 {name=CW1 m=1 value=20f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 0 2370 0 1 {name=lw1a lab=on_b}
+C {lab_pin.sym} 0 2430 0 1 {name=lw1b lab=VSS}
+T {on_b to the four clamps and the gates} 40 2360 0 0 0.2 0.2 {}
+C {capa.sym} 400 2400 0 0 {name=CW2 m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 400 2370 0 1 {name=lw2a lab=en_a}
+C {lab_pin.sym} 400 2430 0 1 {name=lw2b lab=VSS}
+T {en_a to the on gate} 440 2360 0 0 0.2 0.2 {}
+C {capa.sym} 800 2400 0 0 {name=CW3 m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 800 2370 0 1 {name=lw3a lab=pd_a_b}
+C {lab_pin.sym} 800 2430 0 1 {name=lw3b lab=VSS}
+T {pd_a_b to the on gate} 840 2360 0 0 0.2 0.2 {}
+C {capa.sym} 1200 2400 0 0 {name=CW4 m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1200 2370 0 1 {name=lw4a lab=det_b}
+C {lab_pin.sym} 1200 2430 0 1 {name=lw4b lab=VSS}
+T {det_b across to the ref_ok shifter} 1240 2360 0 0 0.2 0.2 {}
+C {capa.sym} 1600 2400 0 0 {name=CW5 m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1600 2370 0 1 {name=lw5a lab=buf_en_a_b}
+C {lab_pin.sym} 1600 2430 0 1 {name=lw5b lab=VSS}
+T {buf_en_a_b to the buf_on gate} 1640 2360 0 0 0.2 0.2 {}
