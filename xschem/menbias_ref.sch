@@ -161,12 +161,12 @@ C {lab_pin.sym} 1020 830 0 1 {name=l235 lab=sense}
 C {lab_pin.sym} 1020 800 0 1 {name=l236 lab=VDDA}
 T {resets sense at once when on falls, so a short off pulse
 is never read as a core that holds} 1060 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M12 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M12 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l237 lab=VDDA}
 C {lab_pin.sym} 1180 200 0 0 {name=l238 lab=sense}
 C {lab_pin.sym} 1220 230 0 1 {name=l239 lab=core_ok}
 C {lab_pin.sym} 1220 200 0 1 {name=l240 lab=VDDA}
-T {minimum inverter} 1260 160 0 0 0.2 0.2 {}
+T {L 0.35 for leakage with sense high in power-down} 1260 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 1 {name=l241 lab=core_ok}
 C {lab_pin.sym} 1180 400 0 0 {name=l242 lab=sense}
@@ -217,12 +217,13 @@ C {lab_pin.sym} 780 1300 0 0 {name=l270 lab=supply_okb}
 C {lab_pin.sym} 820 1330 0 1 {name=l271 lab=mtop}
 C {lab_pin.sym} 820 1300 0 1 {name=l272 lab=VDDA}
 T {minimum switch} 860 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1300 0 0 {name=M23 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1300 0 0 {name=M23 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1270 0 1 {name=l273 lab=mtop}
 C {lab_pin.sym} 580 1300 0 0 {name=l274 lab=core_okb}
 C {lab_pin.sym} 620 1330 0 1 {name=l275 lab=mon}
 C {lab_pin.sym} 620 1300 0 1 {name=l276 lab=VDDA}
-T {open until the core holds, so the monitor draws nothing in power-down} 660 1260 0 0 0.2 0.2 {}
+T {open until the core holds, so the monitor draws nothing in power-down;
+L 0.35 for leakage} 660 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1500 0 0 {name=M24 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1470 0 1 {name=l277 lab=mon}
 C {lab_pin.sym} 580 1500 0 0 {name=l278 lab=ncore}
