@@ -91,16 +91,16 @@ C {lab_pin.sym} -20 200 0 0 {name=l49 lab=pbias}
 C {lab_pin.sym} 20 170 0 1 {name=l50 lab=VDDA}
 C {lab_pin.sym} 20 200 0 1 {name=l51 lab=VDDA}
 T {pbias unit into the line resistor} 60 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 400 0 0 {name=R2a L=57.33 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 400 0 0 {name=R2a L=58.7 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 370 0 1 {name=l52 lab=vref}
 C {lab_pin.sym} 0 430 0 1 {name=l53 lab=tap}
 C {lab_pin.sym} -20 400 0 0 {name=l54 lab=VSS}
 T {R2a and R2b, 101 kohm, vref = 1.0 V at tt} 60 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 600 0 0 {name=R2b L=33.67 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 600 0 0 {name=R2b L=32.3 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 570 0 1 {name=l55 lab=tap}
 C {lab_pin.sym} 0 630 0 1 {name=l56 lab=VSS}
 C {lab_pin.sym} -20 600 0 0 {name=l57 lab=VSS}
-T {tap at 0.37 of vref, whose rise with temperature
+T {tap at 0.355 of vref, whose rise with temperature
 offsets the fall of the monitor's threshold} 60 560 0 0 0.2 0.2 {}
 T {core detector and injector} 600 120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M6 L=4 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
