@@ -91,16 +91,16 @@ C {lab_pin.sym} -20 200 0 0 {name=l49 lab=pbias}
 C {lab_pin.sym} 20 170 0 1 {name=l50 lab=VDDA}
 C {lab_pin.sym} 20 200 0 1 {name=l51 lab=VDDA}
 T {pbias unit into the line resistor} 60 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 400 0 0 {name=R2a L=58.7 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 400 0 0 {name=R2a L=65.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 370 0 1 {name=l52 lab=vref}
 C {lab_pin.sym} 0 430 0 1 {name=l53 lab=tap}
 C {lab_pin.sym} -20 400 0 0 {name=l54 lab=VSS}
 T {R2a and R2b, 101 kohm, vref = 1.0 V at tt} 60 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 600 0 0 {name=R2b L=32.3 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 600 0 0 {name=R2b L=25.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 570 0 1 {name=l55 lab=tap}
 C {lab_pin.sym} 0 630 0 1 {name=l56 lab=VSS}
 C {lab_pin.sym} -20 600 0 0 {name=l57 lab=VSS}
-T {tap at 0.355 of vref, whose rise with temperature
+T {tap at 0.28 of vref, whose rise with temperature
 offsets the fall of the monitor's threshold} 60 560 0 0 0.2 0.2 {}
 T {core detector and injector} 600 120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M6 L=4 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -198,19 +198,19 @@ C {lab_pin.sym} 1620 430 0 1 {name=l259 lab=VSS}
 C {lab_pin.sym} 1620 400 0 1 {name=l260 lab=VSS}
 T {off while the core holds} 1660 360 0 0 0.2 0.2 {}
 T {vdda monitor} 600 1000 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1100 0 0 {name=M20 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1100 0 0 {name=M20 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1070 0 1 {name=l261 lab=VDDA}
 C {lab_pin.sym} 580 1100 0 0 {name=l262 lab=tap}
 C {lab_pin.sym} 620 1130 0 1 {name=l263 lab=mtop}
 C {lab_pin.sym} 620 1100 0 1 {name=l264 lab=VDDA}
-T {carries the sink's 1 uA when vdda is 1.17 V above tap at tt;
-standard Vth for a threshold that moves 30 mV from ss to ff} 660 1060 0 0 0.2 0.2 {}
+T {carries the sink's 1 uA when vdda is 1.26 V above tap at tt; standard Vth moves
+30 mV from ss to ff, and 32 um2 keeps the trip's mismatch near that of the tap} 660 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1100 0 0 {name=M21 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1070 0 1 {name=l265 lab=VDDA}
 C {lab_pin.sym} 780 1100 0 0 {name=l266 lab=tap}
 C {lab_pin.sym} 820 1130 0 1 {name=l267 lab=mh}
 C {lab_pin.sym} 820 1100 0 1 {name=l268 lab=VDDA}
-T {hysteresis, added while vdda is good, 20 mV} 860 1060 0 0 0.2 0.2 {}
+T {hysteresis, added while vdda is good, 30 mV} 860 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1300 0 0 {name=M22 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1270 0 1 {name=l269 lab=mh}
 C {lab_pin.sym} 780 1300 0 0 {name=l270 lab=supply_okb}
