@@ -199,14 +199,14 @@ C {lab_pin.sym} 1620 400 0 1 {name=l260 lab=VSS}
 T {off while the core holds} 1660 360 0 0 0.2 0.2 {}
 T {vdda monitor} 600 1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1100 0 0 {name=M20 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 1070 0 1 {name=l261 lab=VDDA}
+C {lab_pin.sym} 620 1070 0 1 {name=l261 lab=msrc}
 C {lab_pin.sym} 580 1100 0 0 {name=l262 lab=tap}
-C {lab_pin.sym} 620 1130 0 1 {name=l263 lab=mtop}
+C {lab_pin.sym} 620 1130 0 1 {name=l263 lab=mon}
 C {lab_pin.sym} 620 1100 0 1 {name=l264 lab=VDDA}
 T {carries the sink's 1 uA when vdda is 1.26 V above tap at tt; standard Vth moves
 30 mV from ss to ff, and 32 um2 keeps the trip's mismatch near that of the tap} 660 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1100 0 0 {name=M21 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 1070 0 1 {name=l265 lab=VDDA}
+C {lab_pin.sym} 820 1070 0 1 {name=l265 lab=msrc}
 C {lab_pin.sym} 780 1100 0 0 {name=l266 lab=tap}
 C {lab_pin.sym} 820 1130 0 1 {name=l267 lab=mh}
 C {lab_pin.sym} 820 1100 0 1 {name=l268 lab=VDDA}
@@ -214,16 +214,16 @@ T {hysteresis, added while vdda is good, 30 mV} 860 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1300 0 0 {name=M22 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1270 0 1 {name=l269 lab=mh}
 C {lab_pin.sym} 780 1300 0 0 {name=l270 lab=supply_okb}
-C {lab_pin.sym} 820 1330 0 1 {name=l271 lab=mtop}
+C {lab_pin.sym} 820 1330 0 1 {name=l271 lab=mon}
 C {lab_pin.sym} 820 1300 0 1 {name=l272 lab=VDDA}
 T {minimum switch} 860 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1300 0 0 {name=M23 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 1270 0 1 {name=l273 lab=mtop}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1300 0 0 {name=M23 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1270 0 1 {name=l273 lab=VDDA}
 C {lab_pin.sym} 580 1300 0 0 {name=l274 lab=core_okb}
-C {lab_pin.sym} 620 1330 0 1 {name=l275 lab=mon}
+C {lab_pin.sym} 620 1330 0 1 {name=l275 lab=msrc}
 C {lab_pin.sym} 620 1300 0 1 {name=l276 lab=VDDA}
-T {open until the core holds, so the monitor draws nothing in power-down;
-L 0.35 for leakage} 660 1260 0 0 0.2 0.2 {}
+T {open until the core holds, so the monitor draws nothing in power-down. on the source side,
+because a drain node left at vdda while open lifted mon on release and made det pulse; 3 mV drop} 660 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1500 0 0 {name=M24 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1470 0 1 {name=l277 lab=mon}
 C {lab_pin.sym} 580 1500 0 0 {name=l278 lab=ncore}
