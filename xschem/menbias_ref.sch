@@ -147,13 +147,13 @@ C {lab_pin.sym} 980 400 0 0 {name=l226 lab=core_ok}
 C {lab_pin.sym} 1020 430 0 1 {name=l227 lab=sense}
 C {lab_pin.sym} 1020 400 0 1 {name=l228 lab=VDDA}
 T {series} 1060 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 600 0 0 {name=M10 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 600 0 0 {name=M10 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 570 0 1 {name=l229 lab=VDDA}
 C {lab_pin.sym} 980 600 0 0 {name=l230 lab=sense}
 C {lab_pin.sym} 1020 630 0 1 {name=l231 lab=VDDA}
 C {lab_pin.sym} 1020 600 0 1 {name=l232 lab=VDDA}
-T {gate capacitor to vdda: sense follows a fast vdda ramp,
-where the pull-ups are still off, and reads no core} 1060 560 0 0 0.2 0.2 {}
+T {130 fF gate capacitor to vdda: on a fast vdda ramp, or its return from 0 V with charge
+left on ncore, sense follows vdda while the pull-ups are still off, and reads no core} 1060 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 800 0 0 {name=M11 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 770 0 1 {name=l233 lab=VDDA}
 C {lab_pin.sym} 980 800 0 0 {name=l234 lab=on}
