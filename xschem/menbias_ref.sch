@@ -203,7 +203,7 @@ C {lab_pin.sym} 620 1070 0 1 {name=l261 lab=msrc}
 C {lab_pin.sym} 580 1100 0 0 {name=l262 lab=tap}
 C {lab_pin.sym} 620 1130 0 1 {name=l263 lab=mon}
 C {lab_pin.sym} 620 1100 0 1 {name=l264 lab=VDDA}
-T {carries the sink's 1 uA when vdda is 1.26 V above tap at tt; standard Vth moves
+T {carries the sink's 1 uA when vdda is 1.24 V above tap at tt; standard Vth moves
 30 mV from ss to ff, and 32 um2 keeps the trip's mismatch near that of the tap} 660 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1100 0 0 {name=M21 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1070 0 1 {name=l265 lab=msrc}
@@ -223,7 +223,7 @@ C {lab_pin.sym} 580 1300 0 0 {name=l274 lab=core_okb}
 C {lab_pin.sym} 620 1330 0 1 {name=l275 lab=msrc}
 C {lab_pin.sym} 620 1300 0 1 {name=l276 lab=VDDA}
 T {open until the core holds, so the monitor draws nothing in power-down. on the source side,
-because a drain node left at vdda while open lifted mon on release and made det pulse; 3 mV drop} 660 1260 0 0 0.2 0.2 {}
+because a drain node left at vdda while open lifted mon on release and made det pulse} 660 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1500 0 0 {name=M24 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1470 0 1 {name=l277 lab=mon}
 C {lab_pin.sym} 580 1500 0 0 {name=l278 lab=ncore}
