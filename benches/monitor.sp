@@ -35,11 +35,9 @@ xcol7 iout7 col 0 column_load
 vcol col 0 1.0
 
 .control
-save v(vdda) v(det) v(vref) v(xref.sense) v(xref.mon) v(xref.tap)
+save v(vdda) v(det)
 tran 10n 140u 0 20n
-meas tran det_fall when v(det)=0.7 fall=1
-meas tran det_rise when v(det)=0.7 rise=1 from=5u
-meas tran trip_v find v(vdda) at=det_fall
-meas tran release_v find v(vdda) at=det_rise
+meas tran trip_v find v(vdda) when v(det)=0.7 fall=1
+meas tran release_v find v(vdda) when v(det)=0.7 rise=1 from=5u
 .endc
 .end
