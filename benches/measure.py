@@ -76,8 +76,17 @@ def crossings(time, values, level):
     return rising, list(falling)
 
 
+def time_average(time, values):
+    """Mean over time, not over samples: the simulator crowds its samples around edges."""
+    if len(time) < 2 or time[-1] <= time[0]:
+        raise MeasureError("no time span to average over")
+    areas = 0.5 * (values[1:] + values[:-1]) * np.diff(time)
+    return float(np.sum(areas) / (time[-1] - time[0]))
+
+
 def final_value(time, values, window=FINAL_WINDOW_S):
-    return float(np.mean(values[time >= time[-1] - window]))
+    inside = time >= time[-1] - window
+    return time_average(time[inside], values[inside])
 
 
 def band_return(time, error, band):
@@ -129,7 +138,7 @@ def step_settle_times(table):
         tail = case_time >= case_time[-1] - STEP_WINDOW_S
         if float(np.ptp(case_line[tail])) > STEP_STILL_V:
             raise MeasureError(f"line still moving before the edge after {edge * 1e6:.3f} us")
-        target = float(np.mean(case_line[tail]))
+        target = time_average(case_time[tail], case_line[tail])
         if abs(target - final_value(case_time, source[inside], STEP_WINDOW_S)) > FOLLOW_OFF_V:
             raise MeasureError(f"line does not follow the step at {edge * 1e6:.3f} us")
         settled = settle_time(case_time, case_line, target, STEP_BAND_V, edge)
@@ -193,7 +202,7 @@ def overshoot_pct(time, step, output):
     size = float(np.max(step) - np.min(step))
     edge = rising_crossing(time, step - float(np.min(step)), 0.5 * size)
     before = (time >= edge - 0.2e-6) & (time < edge)
-    base = float(np.mean(output[before]))
+    base = time_average(time[before], output[before])
     final = final_value(time, output, 0.2e-6)
     made = final - base
     if not (0.9 * size < made < 1.1 * size):
@@ -221,7 +230,8 @@ def power_down_currents(table):
         inside = (time >= end - POWER_DOWN_WINDOW_S) & (time <= end)
         if time[inside][0] > end - 0.9 * POWER_DOWN_WINDOW_S:
             raise MeasureError("the run is too short for the averaging window")
-        figures.append((float(np.mean(analog[inside])) * 1e6, float(np.mean(digital[inside])) * 1e6))
+        figures.append((time_average(time[inside], analog[inside]) * 1e6,
+                        time_average(time[inside], digital[inside]) * 1e6))
     return figures
 
 

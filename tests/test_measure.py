@@ -464,3 +464,21 @@ def test_run_with_no_mode_change_fails():
     table["v(vdda)"] = np.full_like(table["time"], 1.8)
     with pytest.raises(measure.MeasureError):
         measure.mode_figures(table)
+
+
+def test_final_value_weights_time_not_samples():
+    """A 1 ns pulse of 1 mA every 100 ns, sampled 50 times inside each pulse and twice between."""
+    time, current = [], []
+    for period in range(40):
+        start = period * 100e-9
+        inside = list(start + np.linspace(0, 1e-9, 50))
+        time += inside + [start + 1.001e-9, start + 99.999e-9]
+        current += [1e-3] * len(inside) + [0.0, 0.0]
+    time, current = np.array(time), np.array(current)
+    average = measure.final_value(time, current, window=time[-1] - 1e-6)
+    assert average == pytest.approx(10e-6, rel=0.05)
+
+
+def test_final_value_of_a_single_sample_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.time_average(np.array([1e-6]), np.array([1.0]))
