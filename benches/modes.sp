@@ -34,10 +34,10 @@ vpd pd_drive 0 pwl(0 0 21.8u 0 21.801u {vddd} 22u {vddd} 22.001u 0
 + 27.8u 0 27.801u {vddd} 29.8u {vddd} 29.801u 0)
 rpd pd_drive pd 1k
 
-* count = 20
+* count = 16, the datasheet count
 rcount0 count0 0 1k
 rcount1 count1 0 1k
-rcount2 count2 vddd 1k
+rcount2 count2 0 1k
 rcount3 count3 0 1k
 rcount4 count4 vddd 1k
 rcount5 count5 0 1k

@@ -21,10 +21,10 @@ rpd pd_drive pd 1k
 ven en_drive 0 pwl(0 0 4u 0 4.001u {vddd})
 ren en_drive en 1k
 
-* count = 20
+* count = 16, the datasheet count
 rcount0 count0 0 1k
 rcount1 count1 0 1k
-rcount2 count2 vddd 1k
+rcount2 count2 0 1k
 rcount3 count3 0 1k
 rcount4 count4 vddd 1k
 rcount5 count5 0 1k

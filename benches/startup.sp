@@ -10,21 +10,21 @@ startup: reference start-up from VDDA ramps of 1 us and 100 us with en high, fro
 .option trtol=1
 
 * VDDD up throughout, VDDA ramps in 1 us, drops, ramps in 100 us
-vdda vdda 0 pwl(0 0 1u 0 2u {vdd} 20u {vdd} 20.1u 0 25u 0 125u {vdd})
+vdda vdda 0 pwl(0 0 1u 0 2u {vdd} 8u {vdd} 8.1u 0 10u 0 110u {vdd})
 vddd vddd 0 {vddd}
 
-* en high from the start, low for 5 us, then low for 50 ns
+* en high from the start, low for 3 us, then low for 50 ns
 vclk clk_drive 0 pulse(0 {vddd} 20n 1n 1n 49n 100n)
 rclk clk_drive clk 1k
 vpd pd_drive 0 0
 rpd pd_drive pd 1k
-ven en_drive 0 pwl(0 {vddd} 140u {vddd} 140.001u 0 145u 0 145.001u {vddd} 160u {vddd} 160.001u 0 160.05u 0 160.051u {vddd})
+ven en_drive 0 pwl(0 {vddd} 114u {vddd} 114.001u 0 117u 0 117.001u {vddd} 121u {vddd} 121.001u 0 121.05u 0 121.051u {vddd})
 ren en_drive en 1k
 
-* count = 20
+* count = 16, the datasheet count
 rcount0 count0 0 1k
 rcount1 count1 0 1k
-rcount2 count2 vddd 1k
+rcount2 count2 0 1k
 rcount3 count3 0 1k
 rcount4 count4 vddd 1k
 rcount5 count5 0 1k
@@ -56,7 +56,7 @@ vcol7 col7 0 {vcol}
 
 .control
 save v(vdda) v(en) v(ready) v(xdut.xanalog.vref)
-tran 5n 175u 0 10n
+tran 5n 125u 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(vdda) v(en) v(ready) v(xdut.xanalog.vref)
