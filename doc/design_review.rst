@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit existed, from the specification and the plan alone.
 Each finding below is a failing case that the review worked by hand, the fix that went into the
 plan, and the test or run that now covers it. Findings R11 and R12 come from a second reading of
-the plan and were checked against the first-cut circuit by the runs named beside them.
+the plan and were checked against the first-cut circuit by the runs named beside them. Findings R13
+to R19 come from a review of the first-cut circuit, read as waveforms and run at clock phases, mode
+changes, crossings and under mismatch.
 "Not built yet" marks a test that belongs to later work. Each of those stands in
 ``signoff/pending`` until it exists.
 
@@ -34,14 +36,17 @@ the plan and were checked against the first-cut circuit by the runs named beside
      - serious
      - gm2 Cc^2 / (gm1 C1 (Cc + CL)) of 2.5 or more at ff_hot: tail 6 to 10 uA, Cc 1.5 to 2.5 pF,
        sink 80 to 100 uA.
-     - ``benches/loop.sp`` prints ``gm1_us``, ``gm2_us`` and ``c1_ff`` from the operating point
-       beside ``pm_loaded_deg`` and ``pm_unloaded_deg`` at every corner. Crossings are not run yet.
+     - ``benches/opinfo.sp`` (``make opinfo``, schematic only, since the drawn buffer's devices
+       are renumbered) prints ``gm1_us``, ``gm_up_us``, ``gm2_us`` and ``c1_ff`` at every corner;
+       ``benches/loop.sp`` prints ``pm_loaded_deg`` and ``pm_unloaded_deg``. The crossings are in
+       ``doc/crossings.rst``.
    * - R3
      - A pfet_01v8 load leaves the pair's drains below the tail node for a 1.1 V input at ss_cold.
      - serious
      - pfet_01v8_lvt load and output device, standard-Vth series switches.
      - ``benches/follow.sp``, row ``follow_tt``: largest ``|vline - vin|`` over 0.8 to 1.25 V,
-       2 mV or less at tt. The sweep at ss_cold and at fast, 85 C, 1.62 V is not run yet.
+       2 mV or less at tt; row ``follow`` over vref plus and minus 75 mV at every corner. The
+       crossings, fast and slow at 85 C and 1.62 V among them, are in ``doc/crossings.rst``.
    * - R4
      - A start-up arm that is high in the sequencer's reset state pushes microamps into the clamps
        in power-down.
@@ -68,15 +73,16 @@ the plan and were checked against the first-cut circuit by the runs named beside
      - ``arm`` holds on VDDA until the sequencer releases it after a synchronised ``ref_ok``, and a
        falling ``ref_ok`` drops ``ready`` and re-arms.
      - ``benches/startup.sp``, row ``startup``: VDDA ramps of 1 us and 100 us with ``en`` high,
-       ``en`` with VDDA up, re-enable 50 ns after a drop. The VDDA dip after ``ready`` belongs to
-       the mode-change bench, which is not built yet.
+       ``en`` with VDDA up, re-enable 50 ns after a drop. ``benches/modes.sp`` dips VDDA after
+       ``ready`` (R14).
    * - R8
      - An ``en`` low pulse of 50 ns between clock edges is never sampled, while the clamps collapse
        the core.
      - serious
      - The sequencer is reset by ``pd`` or not ``en`` at once and released through a synchroniser.
-     - ``rtl/menbias_seq.sv`` has the asynchronous reset. The Icarus bench with pulses of 20, 50,
-       90 and 150 ns and the transistor run with a 50 ns glitch are not built yet.
+     - ``rtl/menbias_seq.sv`` has the asynchronous reset. ``benches/modes.sp`` takes ``en`` low
+       for 20, 50, 90 and 150 ns after ``ready`` on transistors (rows ``modes_ready_invalid`` and
+       ``modes_recovery``). The Icarus bench around the model is not built yet.
    * - R9
      - The stock flow reads only the typical Liberty, so the slack would be typical with no derate.
      - serious
@@ -107,3 +113,56 @@ the plan and were checked against the first-cut circuit by the runs named beside
      - ``benches/pd.sp`` puts the kit's ``sky130_fd_sc_hd__and2b_1`` at the clock pin with the clock
        running, so its VDDD current is in ``ipd``. Keeping the flow from buffering ahead of the gate
        belongs to the flow script, which is not built yet.
+   * - R13
+     - Start-up relaxes: ``det`` and ``ref_ok`` toggle 7 to 9 times before release, because the
+       detector sees the injected current, and the sequencer released a core that did not hold.
+     - serious
+     - The detector reads the core's own NMOS-side current with hysteresis, and ``on`` drives
+       ``det`` directly. The sequencer takes ``ref_ok`` only after three synchronised high samples.
+     - ``benches/wake.sp``: rows ``ref_ok_rises`` and ``release_rises`` (at most one rising edge
+       of ``ref_ok`` and of ``buf_en`` in each of four wakes, at every corner). A wake with none
+       fails its measurement (``tests/test_measure.py``).
+   * - R14
+     - ``ready`` stays high while the outputs are dead after a VDDA dip, and a sag to 1.0 to
+       1.4 V never drops it.
+     - serious
+     - A VDDA monitor with hysteresis in the reference, ANDed into ``det``, and ``ready`` gated by
+       ``ref_ok`` in one cell ahead of the synchroniser.
+     - ``benches/modes.sp``: ``en`` glitches, ``pd`` during a wake and VDDA at 0, 1.0 and 1.4 V;
+       rows ``modes_ready_invalid`` (100 ns) and ``modes_recovery`` (3 us) at every corner.
+       ``benches/monitor.sp`` prints the trip and release levels.
+   * - R15
+     - Buffer offset 13.0 mV sigma from the degenerated pair, and the tails' noise on the line.
+     - serious
+     - One tail, no degeneration, the loop through Cc damped by midpoint sinks and small lower
+       devices, loads of 72 um2.
+     - ``benches/offset.sp``: row ``offset`` (sigma of 30 samples at tt, at most 3 mV); it also
+       prints ``noise_uv``, the line's noise from 1 kHz to 10 MHz at the far end.
+   * - R16
+     - Follower error up to 6.39 mV at 1.62 V for inputs above 1.15 V, and vref spreads 34 mV
+       sigma under mismatch.
+     - serious
+     - The reference's pfet mirror and core devices have four times the area (vref 20.5 mV sigma
+       at tt), and the buffer's first stage has room for the whole range at 1.62 V.
+     - Row ``follow`` at every corner over vref plus and minus 75 mV, which covers 3 sigma;
+       ``vref_v`` printed by ``benches/bank.sp`` with its mismatch spread; crossings in
+       ``doc/crossings.rst``.
+   * - R17
+     - The Icarus co-simulation stops a wake run at one crossing with a time reversal.
+     - serious
+     - The sequencer is synthesised with Yosys and simulated as the kit's cells on VDDD
+       (``make seq``); the flops' VDDD current counts in ``ipd``.
+     - Every bench with logic includes ``build/menbias_seq.spice``; the crossing runs of
+       ``make crossings`` complete.
+   * - R18
+     - Wake and ``en`` to ``ready`` depend on the clock phase, up to 1.73 us and 2.84 us.
+     - moderate
+     - Four wakes per run at 0, 25, 50 and 75 ns past a clock phase; datasheet count 16.
+     - ``benches/wake.sp``: row ``en_to_ready`` (at most 3 us, worst of the four wakes).
+   * - R19
+     - During wake the line dips after its slew, from 0.82 V to 0.61 V at ss_cold.
+     - moderate
+     - Pull-up copies into both first-stage nodes keep the first stage alive while one half
+       starves, so the slew stays near (Itail - Ipull)/Cc.
+     - ``benches/wake.sp``: row ``excursion`` (largest move away from vref after the line first
+       comes within 5% of it, at most 2%).

@@ -73,3 +73,86 @@ The loop bench first took the margin as 180 degrees plus the phase at crossover,
 degrees for a buffer with Cc moved to the inverting midpoint. It now takes 180 degrees less the
 magnitude of the phase, which gives 14 and 19 degrees for that fault, and it prints no overshoot for
 a step that has not settled.
+
+Start-up detector that saw the injector
+---------------------------------------
+
+The first detector compared a pbias copy against a weak pull-down. The injector pulls pbias, so the
+detector tripped on injected current, the injector then stopped, and the core, with some 3 pF of
+gates on ncore, fell back. ref_ok toggled 7 to 9 times in every wake, and at tt the sequencer
+released a core that did not hold, which collapsed and was released again (wake bench, first cut).
+The detector now reads ncore through a quarter-size copy of M1, has hysteresis (extra pull-up
+current until the core is good), and `on` drives det and resets the sense node directly.
+
+Detector sense node at 0 V on a fast ramp
+-----------------------------------------
+
+With the pull-ups off at power-up the sense node started at 0 V, so the core read good with no
+current and det rose twice on a 1 us VDDA ramp (scratch start-up runs at tt). A 130 fF gate
+capacitor from the sense node to VDDA holds it high on fast ramps, and always-on lvt pull-ups keep
+it high on the 100 us ramp, where ref_ok had pulsed at 0.75 V of VDDA at ff_hot.
+
+Monitor released on vref's overshoot
+------------------------------------
+
+The first VDDA monitor read its tap of vref while the core was still off, so it called VDDA good,
+then tripped on vref's overshoot after the injector stopped, and det went high, low and high
+(wake at tt). The monitor is now held bad until the core holds. A drain node that charged to VDDA
+while the monitor's switch was open lifted the monitor output on release, so the switch sits on the
+source side of the comparator pfets.
+
+Monitor hysteresis and release level
+------------------------------------
+
+A 2/2 um hysteresis device gave 98 mV of hysteresis and a release at 1.68 V, inside the operating
+range. It is now 0.42/8 um (30 mV), and the tap sits at 0.28 of vref with a 4/8 um comparator, so
+the release stays at or below 1.587 V at every corner and crossing (monitor bench).
+
+Leakage of short pfets across the supply
+----------------------------------------
+
+Two pfets of L 0.15 um in the detector and monitor sat across VDDA in power-down and brought the
+analog power-down current to 0.089 uA at ff_hot. At L 0.35 um it is 0.016 uA (pd bench).
+
+Buffer offset from the degenerated pair
+---------------------------------------
+
+The first buffer's 150 kohm degeneration between split tails cut Gm1 to 11.5 uS, which referred the
+tails' and loads' mismatch to the input seven times over: 13.0 mV sigma over 30 samples at tt. The
+pair now has one tail, and the loop through Cc is damped by 8 uA midpoint sinks, which put the upper
+device's gm at about 3.5 times Gm1, and by small lower devices. The offset is 1.66 mV sigma
+(offset bench, 30 samples at tt, schematic).
+
+Buffer gain margin near 20 MHz
+------------------------------
+
+With Gm1/gm_up near 0.8 and 32/4 um lower devices on the tail node, the loop kept 60 to 70 degrees
+of phase margin but only 2.2 to 2.6 dB of gain margin near 20 MHz, and the closed-loop step
+overshot 17.4% at ff, 85 C, 1.62 V (ring bench). The midpoint sinks and 16/2 um lower devices give
+8.6 dB or more. Without the line the inner loop through Cc still peaked near 130 MHz, which a
+1.5 kohm and 3.2 pF snubber on vout damps.
+
+Line overshoot on wake from a starved first stage
+-------------------------------------------------
+
+While the inverting half is still off during a wake, nothing pulls `first` up, so Mout charges the
+line at full current and mid_p rides up through Cc: the line overshot to 1.15 V, fell to 0.52 V
+and rang (scratch wake at tt). Two 2.5 uA pbias copies into `first` and `mirror` keep the slew near
+(Itail - Ipull)/Cc. The largest move of the line away from vref after it first comes within 5% of
+it is now 0.05% at tt (wake bench).
+
+Sequencer flops at coarse time steps
+------------------------------------
+
+With the sequencer as kit cells, the wake at ff_hot ended with wake at 6.26 us and buf_en rising
+five times: with 1 to 2 ns steps under the default truncation tolerance the flops took the wrong
+state at clock edges. The cells alone passed with 0.2 ns steps or with `trtol=1`, which every bench
+with logic now sets. The first synthesis also gave each flop its own reset gate, which
+`opt_merge` after `dfflibmap` folds into one.
+
+Supply current averaged over samples
+------------------------------------
+
+The quiescent current read 196 uA at tt once the sequencer was transistors, against 150 uA
+weighted by time. ngspice crowds its samples around the clock edges, where the VDDD current spikes,
+and the settled figures were plain means over samples. Every settled figure is now a mean over time.
