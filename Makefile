@@ -41,12 +41,14 @@ opinfo: all
 
 # shortest bench of each block at the crossings, outside CI; figures go to doc/crossings.rst
 CROSSINGS := ss_cold_rlow,ss_hot_low,ff_cold_low,ff_hot_low,ff_hot_rhigh,sf,fs
-CROSSING_BENCHES := bank loop follow step pd monitor wake
+CROSSING_BENCHES := loop follow step bank monitor pd
 
 crossings: all
 	@status=0; for bench in $(CROSSING_BENCHES); do \
 	    signoff sim signoff/crossings/menbias_crossings.toml $$bench --corner $(CROSSINGS) -j 4 \
-	        --out build/crossings/$$bench || status=1; done; exit $$status
+	        --out build/crossings/$$bench || status=1; done; \
+	signoff sim signoff/crossings/menbias_crossings.toml wake --corner $(CROSSINGS) --at vcol=1.5 -j 4 \
+	    --out build/crossings/wake || status=1; exit $$status
 
 signoff: all
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
