@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl seq wake crossings opinfo signoff unit test clean
+.PHONY: all netlists rtl seq layout layout-png wake crossings opinfo signoff unit test clean
 
 all: netlists rtl seq
 
@@ -16,6 +16,15 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/xschem $<
 	@test -s $@
+
+# stale .mag files beside the script would be loaded instead of the generated cells
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	rm -f *.mag layout/*.mag
+	@mkdir -p build/gds
+	$(MAGIC) layout/menbias_buffer.tcl
+	@test -s build/gds/menbias_buffer.gds
 
 rtl: build/menbias_seq.vvp
 

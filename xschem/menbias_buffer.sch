@@ -140,19 +140,37 @@ C {lab_pin.sym} 1480 200 0 0 {name=l111 lab=nbias_tail}
 C {lab_pin.sym} 1520 230 0 1 {name=l112 lab=VSS}
 C {lab_pin.sym} 1520 200 0 1 {name=l113 lab=VSS}
 T {matches Mmid_p} 1560 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2100 -200 0 0 {name=Rsnub L=0.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2100 -200 0 0 {name=Rsnub L=0.51 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 -230 0 1 {name=l114 lab=vout}
 C {lab_pin.sym} 2100 -170 0 1 {name=l115 lab=snub}
 C {lab_pin.sym} 2080 -200 0 0 {name=l116 lab=VSS}
 T {1.5 kohm, damps the loop through Cc near 100 MHz when the line is absent} 2140 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=Csnub model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=Csnub1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 0 0 0 {name=Csnub2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 0 0 0 {name=Csnub3 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=Csnub4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -30 0 1 {name=l117 lab=snub}
+C {lab_pin.sym} 2200 -30 0 1 {name=l117_1 lab=snub}
+C {lab_pin.sym} 2300 -30 0 1 {name=l117_2 lab=snub}
+C {lab_pin.sym} 2400 -30 0 1 {name=l117_3 lab=snub}
 C {lab_pin.sym} 2100 30 0 1 {name=l118 lab=VSS}
-T {3.2 pF, bottom plate on VSS} 2140 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -200 0 0 {name=Cc model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2200 30 0 1 {name=l118_1 lab=VSS}
+C {lab_pin.sym} 2300 30 0 1 {name=l118_2 lab=VSS}
+C {lab_pin.sym} 2400 30 0 1 {name=l118_3 lab=VSS}
+T {3.2 pF in four 20 x 20 units, bottom plates on VSS} 2100 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -200 0 0 {name=Cc1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -200 0 0 {name=Cc2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -200 0 0 {name=Cc3 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -200 0 0 {name=Cc4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -230 0 1 {name=l76 lab=mid_p}
+C {lab_pin.sym} 1600 -230 0 1 {name=l76_1 lab=mid_p}
+C {lab_pin.sym} 1700 -230 0 1 {name=l76_2 lab=mid_p}
+C {lab_pin.sym} 1800 -230 0 1 {name=l76_3 lab=mid_p}
 C {lab_pin.sym} 1500 -170 0 1 {name=l77 lab=vout}
-T {3.2 pF, crossover 4.3 MHz with Gm1 at tt; bottom plate on the driven output} 1540 -240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 -170 0 1 {name=l77_1 lab=vout}
+C {lab_pin.sym} 1700 -170 0 1 {name=l77_2 lab=vout}
+C {lab_pin.sym} 1800 -170 0 1 {name=l77_3 lab=vout}
+T {3.2 pF in four 20 x 20 units, crossover 4.3 MHz with Gm1 at tt; bottom plates on the driven output} 1500 -300 0 0 0.2 0.2 {}
 T {output stage} 600 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=Msw_out L=0.25 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -430 0 1 {name=l78 lab=VDDA}
@@ -172,20 +190,3 @@ C {lab_pin.sym} 580 0 0 0 {name=l87 lab=nbias_sink}
 C {lab_pin.sym} 620 30 0 1 {name=l88 lab=VSS}
 C {lab_pin.sym} 620 0 0 1 {name=l89 lab=VSS}
 T {16 times Mdiode_sink, 64 uA, sets the falling slew on the line; L = 2 for gain} 660 -40 0 0 0.2 0.2 {}
-T {wire estimates} 0 400 0 0 0.3 0.3 {}
-C {capa.sym} 0 500 0 0 {name=CW1 m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 0 470 0 1 {name=l90 lab=first}
-C {lab_pin.sym} 0 530 0 1 {name=l91 lab=VSS}
-T {first to the Mout gates} 40 460 0 0 0.2 0.2 {}
-C {capa.sym} 300 500 0 0 {name=CW2 m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 300 470 0 1 {name=l92 lab=mid_p}
-C {lab_pin.sym} 300 530 0 1 {name=l93 lab=VSS}
-T {midpoint to Cc} 340 460 0 0 0.2 0.2 {}
-C {capa.sym} 600 500 0 0 {name=CW3 m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 600 470 0 1 {name=l94 lab=mirror}
-C {lab_pin.sym} 600 530 0 1 {name=l95 lab=VSS}
-T {mirror gates} 640 460 0 0 0.2 0.2 {}
-C {capa.sym} 900 500 0 0 {name=CW4 m=1 value=20f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 900 470 0 1 {name=l96 lab=vout}
-C {lab_pin.sym} 900 530 0 1 {name=l97 lab=VSS}
-T {output and the vinn return} 940 460 0 0 0.2 0.2 {}
