@@ -21,7 +21,7 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout:
-	rm -f *.mag layout/*.mag
+	rm -f *.mag layout/*.mag build/gds/menbias_buffer.gds
 	@mkdir -p build/gds
 	$(MAGIC) layout/menbias_buffer.tcl
 	@test -s build/gds/menbias_buffer.gds
