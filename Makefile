@@ -26,6 +26,12 @@ layout:
 	$(MAGIC) layout/menbias_buffer.tcl
 	@test -s build/gds/menbias_buffer.gds
 
+# needs a Python with the klayout module
+PYTHON_EXE ?= python3
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/menbias_buffer.gds doc/menbias_buffer_layout.png
+
 rtl: build/menbias_seq.vvp
 
 build/menbias_seq.vvp: rtl/menbias_seq.sv
