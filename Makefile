@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists rtl seq layout layout-png wake crossings opinfo signoff unit test clean
 
-all: netlists rtl seq
+all: netlists rtl seq layout
 
 netlists: $(NETLISTS)
 
