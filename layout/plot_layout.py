@@ -1,5 +1,7 @@
 import os
+import struct
 import sys
+import zlib
 
 import pya
 
@@ -27,3 +29,12 @@ while not it.at_end():
 
 view.zoom_fit()
 view.save_image(png, 1000, 960)
+
+# name the generator in a text chunk after the header
+with open(png, "rb") as image:
+    data = image.read()
+text = b"Software\0layout/plot_layout.py from build/gds/menbias_buffer.gds"
+chunk = struct.pack(">I", len(text)) + b"tEXt" + text + struct.pack(">I", zlib.crc32(b"tEXt" + text))
+header_end = 8 + 25
+with open(png, "wb") as image:
+    image.write(data[:header_end] + chunk + data[header_end:])
