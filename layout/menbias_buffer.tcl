@@ -322,6 +322,8 @@ foreach {name model w l gate source drain} {
     set x [expr {$dev($name,x1) + 0.6}]
 }
 tie $y $row6 [expr {$x_vdda - 0.25}]
+
+# one well over the row; the gaps alone would break the 1.27 um well spacing
 rect nwell [expr {$dev(XMclamp_mirror,x0) - 0.265}] [expr {$y - 0.265}] [expr {$dev(XMclamp_first,x1) + 0.265}] [expr {$y + 9.31 + 0.265}]
 
 stub $dev(XMclamp_mirror,coln) $dev(XMclamp_mirror,mirror) $c56_mirror
