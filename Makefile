@@ -6,9 +6,9 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl seq wake crossings opinfo signoff unit test clean
+.PHONY: all netlists rtl seq layout layout-png wake crossings opinfo signoff unit test clean
 
-all: netlists rtl seq
+all: netlists rtl seq layout
 
 netlists: $(NETLISTS)
 
@@ -16,6 +16,21 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/xschem $<
 	@test -s $@
+
+# stale .mag files beside the script would be loaded instead of the generated cells
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	rm -f *.mag layout/*.mag build/gds/menbias_buffer.gds
+	@mkdir -p build/gds
+	$(MAGIC) layout/menbias_buffer.tcl
+	@test -s build/gds/menbias_buffer.gds
+
+# needs a Python with the klayout module
+PYTHON_EXE ?= python3
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/menbias_buffer.gds doc/menbias_buffer_layout.png
 
 rtl: build/menbias_seq.vvp
 
