@@ -156,3 +156,22 @@ Supply current averaged over samples
 The quiescent current read 196 uA at tt once the sequencer was transistors, against 150 uA
 weighted by time. ngspice crowds its samples around the clock edges, where the VDDD current spikes,
 and the settled figures were plain means over samples. Every settled figure is now a mean over time.
+
+Snubber resistor below the poly width rule
+------------------------------------------
+
+At L 0.5 um the kit's generator draws res_high_po_0p35 with a 0.34 um body, which fails Magic's
+minimum width for the resistor's poly. Rsnub is 0.51 um long in the schematic and the layout (1%
+more resistance), which draws clean and matches in LVS.
+
+Layout faults met while drawing the buffer
+------------------------------------------
+
+LVS first found 25 nets against 19: a key for a device's first diffusion column in the layout
+script had the same name as the net ``first``. The generator alternates gate contacts top and
+bottom on a short multi-finger device, which put Msw_out's gate within metal1 spacing of VDDA, so
+Msw_out is drawn as eight single fingers. Guard rings of unequal height partly overlapped their tap
+contacts, which Magic refuses between subcells, so unequal devices keep 0.6 um apart. Running
+Magic's full DRC before writing the GDS dropped the resistor implant layer, and Rsnub extracted as
+plain poly, so the script writes the GDS first (``make layout``, then ``signoff run
+signoff/menbias_buffer.toml``).

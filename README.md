@@ -82,8 +82,8 @@ current until the routed sequencer joins the bench.
 
 ## Use
 
-The tools are those of the machine image: xschem, ngspice 45, Icarus Verilog, Yosys, Python 3 with
-NumPy and pytest, and `signoff`, the project's sign-off command (`signoff help`). The last line of
+The tools are those of the machine image: xschem, ngspice 45, Icarus Verilog, Yosys, Magic, KLayout,
+Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command (`signoff help`). The last line of
 `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands in `signoff/pending`.
 
