@@ -314,3 +314,70 @@ C {capa.sym} 2400 -200 0 0 {name=CW4 m=1 value=10f footprint=1206 device="wire e
 C {lab_pin.sym} 2400 -230 0 1 {name=l327 lab=tap}
 C {lab_pin.sym} 2400 -170 0 1 {name=l328 lab=VSS}
 T {tap wire to the monitor} 2440 -240 0 0 0.2 0.2 {}
+T {falling vdda detector} 600 1700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1800 0 0 {name=M40 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 1770 0 1 {name=l400 lab=VDDA}
+C {lab_pin.sym} 580 1800 0 0 {name=l401 lab=fall}
+C {lab_pin.sym} 620 1830 0 1 {name=l402 lab=fall}
+C {lab_pin.sym} 620 1800 0 1 {name=l403 lab=VDDA}
+T {diode at 1 uA, so fall sits one Vsg below vdda;
+4 um2 keeps the trip's mismatch near 6 mV sigma} 660 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2000 0 0 {name=M41 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1970 0 1 {name=l404 lab=fall}
+C {lab_pin.sym} 580 2000 0 0 {name=l405 lab=ncore}
+C {lab_pin.sym} 620 2030 0 1 {name=l406 lab=VSS}
+C {lab_pin.sym} 620 2000 0 1 {name=l407 lab=VSS}
+T {tenth of XM1, 1 uA; with XM42 it lets fall slew down
+at about 1 V/us, so a faster drop of vdda is seen} 660 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 2200 0 0 {name=M42 L=10 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 2170 0 1 {name=l408 lab=VSS}
+C {lab_pin.sym} 580 2200 0 0 {name=l409 lab=fall}
+C {lab_pin.sym} 620 2230 0 1 {name=l410 lab=VSS}
+C {lab_pin.sym} 620 2200 0 1 {name=l411 lab=VSS}
+T {0.9 pF gate capacitor to vss, holds fall while vdda drops;
+lvt so that it stays inverted with fall near 0.8 V at ss 1.62 V} 660 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2400 0 0 {name=M43 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2370 0 1 {name=l412 lab=fall}
+C {lab_pin.sym} 580 2400 0 0 {name=l413 lab=arm}
+C {lab_pin.sym} 620 2430 0 1 {name=l414 lab=VSS}
+C {lab_pin.sym} 620 2400 0 1 {name=l415 lab=VSS}
+T {a few uA while armed, holds fall low and the detector quiet
+until start-up is released} 660 2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1800 0 0 {name=M44 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 1770 0 1 {name=l416 lab=VDDA}
+C {lab_pin.sym} 980 1800 0 0 {name=l417 lab=fall}
+C {lab_pin.sym} 1020 1830 0 1 {name=l418 lab=edge_ok}
+C {lab_pin.sym} 1020 1800 0 1 {name=l419 lab=VDDA}
+T {four times XM40 against the 2 uA sink: trips when vdda falls
+70 to 100 mV faster than fall, 11 sigma of mismatch at DC} 1060 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2000 0 0 {name=M45 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1970 0 1 {name=l420 lab=edge_ok}
+C {lab_pin.sym} 980 2000 0 0 {name=l421 lab=ncore}
+C {lab_pin.sym} 1020 2030 0 1 {name=l422 lab=VSS}
+C {lab_pin.sym} 1020 2000 0 1 {name=l423 lab=VSS}
+T {fifth of XM1, 2 uA} 1060 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 2200 0 0 {name=M46 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 2170 0 1 {name=l424 lab=VDDA}
+C {lab_pin.sym} 980 2200 0 0 {name=l425 lab=on}
+C {lab_pin.sym} 1020 2230 0 1 {name=l426 lab=edge_ok}
+C {lab_pin.sym} 1020 2200 0 1 {name=l427 lab=VDDA}
+T {holds edge_ok high in power-down, where both sinks are off} 1060 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1800 0 0 {name=M47 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 1770 0 1 {name=l428 lab=VDDA}
+C {lab_pin.sym} 1380 1800 0 0 {name=l429 lab=edge_ok}
+C {lab_pin.sym} 1420 1830 0 1 {name=l430 lab=edge}
+C {lab_pin.sym} 1420 1800 0 1 {name=l431 lab=VDDA}
+T {minimum inverter} 1460 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 2000 0 0 {name=M48 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 1970 0 1 {name=l432 lab=edge}
+C {lab_pin.sym} 1380 2000 0 0 {name=l433 lab=edge_ok}
+C {lab_pin.sym} 1420 2030 0 1 {name=l434 lab=VSS}
+C {lab_pin.sym} 1420 2000 0 1 {name=l435 lab=VSS}
+T {minimum inverter} 1460 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 2200 0 0 {name=M49 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 2170 0 1 {name=l436 lab=mon}
+C {lab_pin.sym} 1380 2200 0 0 {name=l437 lab=edge}
+C {lab_pin.sym} 1420 2230 0 1 {name=l438 lab=VSS}
+C {lab_pin.sym} 1420 2200 0 1 {name=l439 lab=VSS}
+T {pulls mon low, so the monitor's own hysteresis
+holds det low until vdda is back above its release} 1460 2160 0 0 0.2 0.2 {}
