@@ -348,8 +348,8 @@ C {lab_pin.sym} 1020 1770 0 1 {name=l416 lab=VDDA}
 C {lab_pin.sym} 980 1800 0 0 {name=l417 lab=fall}
 C {lab_pin.sym} 1020 1830 0 1 {name=l418 lab=edge_ok}
 C {lab_pin.sym} 1020 1800 0 1 {name=l419 lab=VDDA}
-T {four times XM40 against the 2 uA sink: trips when vdda falls
-70 to 100 mV faster than fall, 11 sigma of mismatch at DC} 1060 1760 0 0 0.2 0.2 {}
+T {four times XM40 against twice its current: edge_ok falls once vdda
+is 70 to 100 mV below where fall expects it, 6 mV sigma of mismatch} 1060 1760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 2000 0 0 {name=M45 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1970 0 1 {name=l420 lab=edge_ok}
 C {lab_pin.sym} 980 2000 0 0 {name=l421 lab=ncore}
