@@ -175,3 +175,17 @@ contacts, which Magic refuses between subcells, so unequal devices keep 0.6 um a
 Magic's full DRC before writing the GDS dropped the resistor implant layer, and Rsnub extracted as
 plain poly, so the script writes the GDS first (``make layout``, then ``signoff run
 signoff/menbias_buffer.toml``).
+
+Ready late on a VDDA sag
+------------------------
+
+With the level monitor alone, a VDDA sag to 1.4 V with a 100 ns edge left ``ready`` high for 134 ns
+while the outputs were out of band at tt (modes bench). The line leaves its 2 mV band 11 ns into
+the edge, when VDDA is only 0.1 V down, while VDDA reaches the monitor's trip near 1.52 V after
+77 ns, and the monitor's output node, pulled down by 1 uA against a comparator pfet in triode, took
+another 68 ns. The trip cannot move nearer 1.62 V, since the worst release plus three sigma of
+mismatch is already near 1.615 V. A falling-supply detector now pulls the monitor's output low
+when VDDA falls faster than a gate-held copy of it (about 1 V/us), and the worst event is 57.5 ns
+at ss_cold. Its first sizing (1/0.5 and 8/0.5 um) was faster but had 15.5 mV sigma of offset and
+one sample with 2.4 mV of static margin against a false trip, so it uses 4 and 16 um2 devices at
+L 4 um (6 mV sigma, at least 54 mV of margin over 30 samples at ss_cold and ff_cold_low).

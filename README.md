@@ -30,7 +30,7 @@ devices' gm well above the pair's, which damps the loop through Cc without degen
 
 | Block | Source | Function |
 |---|---|---|
-| Reference | `xschem/menbias_ref.sch` | beta multiplier on res_high_po (K = 8, core near weak inversion), injector armed by `arm`, a detector of the core's own current with hysteresis, a VDDA monitor with hysteresis, `det` high when both are good, PMOS copy into a 100 kohm res_high_po giving vref |
+| Reference | `xschem/menbias_ref.sch` | beta multiplier on res_high_po (K = 8, core near weak inversion), injector armed by `arm`, a detector of the core's own current with hysteresis, a VDDA monitor with hysteresis and a falling-supply detector, `det` high when both are good, PMOS copy into a 100 kohm res_high_po giving vref |
 | Mirror bank | `xschem/menbias_mirror.sch` | low-voltage cascoded NMOS mirror, 1:1 into eight outputs, each output device its own instance |
 | Buffer | `xschem/menbias_buffer.sch` | self-cascode pair on one tail with midpoint sinks, pfet_01v8_lvt load and output device, Cc from vout to the non-inverting midpoint, snubber on vout, standard-Vth switches off in power-down |
 | Power-down switches | `xschem/menbias_pdsw.sch` | cross-coupled level shifters between VDDD and VDDA, clamps, `arm` = en and not pd and not stup_rel |
