@@ -83,7 +83,6 @@ In the wake runs ``ref_ok`` and ``buf_en`` rose exactly once in every wake at ev
 line's largest move away from vref after its first approach was at most 0.11% of vref, and every
 run completed with the sequencer as kit cells. The buffer's figures at these crossings come from
 its schematic. The falling-supply detector was added to the reference after these runs. It is held
-off until start-up is released and its static path draws from its own branches, and it was run at
-the seven crossings only in a scratch deck of the modes bench's 1.4 V sag, where ``ready`` stayed
+off until start-up is released, and it was run at the seven crossings only in a scratch deck of the modes bench's 1.4 V sag, where ``ready`` stayed
 high with an output out of band for 32 to 90.5 ns (ss_hot_low the worst, against 100 ns). The
 other figures above were not run again on it.
