@@ -55,6 +55,21 @@ proc tie {y names xend} {
     rect metal1 $xend [expr {$y - 0.145}] $x2 [expr {$y + 0.145}]
 }
 
+# one ABBA row with a dummy at each end: halves n and p, each as two equal devices
+proc abba {stem model w l nf x y flip dummy n_nets p_nets tie_x} {
+    global dev
+    set names [list XD${stem}_a XM${stem}_n_a XM${stem}_p_a XM${stem}_p_b XM${stem}_n_b XD${stem}_b]
+    foreach name $names {
+        switch -glob $name {
+            XD* { mos $name $model $w $l 1 $x $y $flip $dummy $dummy $dummy }
+            *_n_* { mos $name $model $w $l $nf $x $y $flip {*}$n_nets }
+            *_p_* { mos $name $model $w $l $nf $x $y $flip {*}$p_nets }
+        }
+        set x $dev($name,x1)
+    }
+    tie $y $names $tie_x
+}
+
 proc label_port {name layer x1 y1 x2 y2 index} {
     box [q $x1] [q $y1] [q $x2] [q $y2]
     label $name FreeSans 0.2 0 0 0 c $layer
@@ -212,28 +227,12 @@ gate_exit 6.5 $pad $c23_bias
 # row 3: lower pair, ABBA with dummies
 set y 32.12
 set x 12.435
-foreach name {XDlow_a XMlow_n_a XMlow_p_a XMlow_p_b XMlow_n_b XDlow_b} {
-    switch -glob $name {
-        XD* { mos $name nfet_01v8 8 2 1 $x $y 0 VSS VSS VSS }
-        *_n_* { mos $name nfet_01v8 8 2 1 $x $y 0 vinn tail mid_n }
-        *_p_* { mos $name nfet_01v8 8 2 1 $x $y 0 vinp tail mid_p }
-    }
-    set x $dev($name,x1)
-}
-tie $y {XDlow_a XMlow_n_a XMlow_p_a XMlow_p_b XMlow_n_b XDlow_b} [expr {$x_vss - 0.25}]
+abba low nfet_01v8 8 2 1 $x $y 0 VSS {vinn tail mid_n} {vinp tail mid_p} [expr {$x_vss - 0.25}]
 
 # row 4: upper pair, flipped so that its gates face row 3
 set y 55.44
 set x 13.775
-foreach name {XDup_a XMup_n_a XMup_p_a XMup_p_b XMup_n_b XDup_b} {
-    switch -glob $name {
-        XD* { mos $name nfet_01v8_lvt 10 0.5 1 $x $y 1 VSS VSS VSS }
-        *_n_* { mos $name nfet_01v8_lvt 10 0.5 3 $x $y 1 vinn mid_n mirror }
-        *_p_* { mos $name nfet_01v8_lvt 10 0.5 3 $x $y 1 vinp mid_p first }
-    }
-    set x $dev($name,x1)
-}
-tie $y {XDup_a XMup_n_a XMup_p_a XMup_p_b XMup_n_b XDup_b} [expr {$x_vss - 0.25}]
+abba up nfet_01v8_lvt 10 0.5 3 $x $y 1 VSS {vinn mid_n mirror} {vinp mid_p first} [expr {$x_vss - 0.25}]
 
 # pair wiring: tail down, midpoints straight through both rows, gates joined
 foreach half {n_a p_a p_b n_b} {
@@ -272,15 +271,7 @@ track $c34_vinp $x_port 24.8
 # row 5: mirror load, interleaved with dummies
 set y 58.24
 set x 2.855
-foreach name {XDload_a XMload_n_a XMload_p_a XMload_p_b XMload_n_b XDload_b} {
-    switch -glob $name {
-        XD* { mos $name pfet_01v8_lvt 6 3 1 $x $y 0 VDDA VDDA VDDA }
-        *_n_* { mos $name pfet_01v8_lvt 6 3 2 $x $y 0 mirror VDDA mirror }
-        *_p_* { mos $name pfet_01v8_lvt 6 3 2 $x $y 0 mirror VDDA first }
-    }
-    set x $dev($name,x1)
-}
-tie $y {XDload_a XMload_n_a XMload_p_a XMload_p_b XMload_n_b XDload_b} [expr {$x_vdda - 0.25}]
+abba load pfet_01v8_lvt 6 3 2 $x $y 0 VDDA {mirror VDDA mirror} {mirror VDDA first} [expr {$x_vdda - 0.25}]
 set pad $dev(XMload_n_a,pad)
 rect metal1 [expr {$dev(XMload_n_a,col0) - 0.115}] [expr {$pad - 0.115}] [expr {$dev(XMload_n_b,coln) + 0.115}] [expr {$pad + 0.115}]
 gate_exit 8.5 $pad $c56_mirror
