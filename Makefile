@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl seq layout layout-png wake crossings opinfo signoff unit test clean
+.PHONY: all netlists rtl seq layout layout-png wake startup-slow crossings opinfo signoff unit test clean
 
 all: netlists rtl seq layout
 
@@ -53,6 +53,10 @@ wake: all
 # device operating points, which exist only in the schematic netlist
 opinfo: all
 	signoff sim signoff/menbias.toml opinfo --corner tt,ss_cold,ff_hot --schematic --out build/opinfo
+
+# the start-up bench with the 100 us VDDA ramp, too long for CI
+startup-slow: all
+	signoff sim signoff/menbias.toml startup --corner tt,ss_cold,ff_hot --at ramp=100u --out build/startup_slow
 
 # shortest bench of each block at the crossings, outside CI; figures go to doc/crossings.rst
 CROSSINGS := ss_cold_rlow,ss_hot_low,ff_cold_low,ff_hot_low,ff_hot_rhigh,sf,fs

@@ -1,5 +1,5 @@
-startup: reference start-up from VDDA ramps of 1 us and 100 us with en high, from en with VDDA up, and a 50 ns re-enable
-.param vdd=1.8 vddd=1.8 vcol=1.5
+startup: reference start-up from a 1 us VDDA ramp and a slow one with en high, from en with VDDA up, and a 50 ns re-enable
+.param vdd=1.8 vddd=1.8 vcol=1.5 ramp=20u
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include spice/menbias.spice
 .include spice/loads.spice
@@ -9,8 +9,10 @@ startup: reference start-up from VDDA ramps of 1 us and 100 us with en high, fro
 * tolerance at these time steps, so it is tightened in every bench with logic
 .option trtol=1
 
-* VDDD up throughout, VDDA ramps in 1 us, drops, ramps in 100 us
-vdda vdda 0 pwl(0 0 1u 0 2u {vdd} 8u {vdd} 8.1u 0 10u 0 110u {vdd})
+* VDDD up throughout, VDDA ramps in 1 us, drops, ramps again over `ramp`
+* CI runs the 20 us ramp, since each us with the clock running costs about 15 s of ngspice at
+* ff_hot; make startup-slow runs the 100 us ramp
+vdda vdda 0 pwl(0 0 1u 0 2u {vdd} 8u {vdd} 8.1u 0 10u 0 {1e-5 + ramp} {vdd})
 vddd vddd 0 {vddd}
 
 * en high from the start, low for 3 us, then low for 50 ns
@@ -18,7 +20,12 @@ vclk clk_drive 0 pulse(0 {vddd} 20n 1n 1n 49n 100n)
 rclk clk_drive clk 1k
 vpd pd_drive 0 0
 rpd pd_drive pd 1k
-ven en_drive 0 pwl(0 {vddd} 114u {vddd} 114.001u 0 117u 0 117.001u {vddd} 121u {vddd} 121.001u 0 121.05u 0 121.051u {vddd})
+ven en_drive 0 pwl(0 {vddd} {1.4e-5 + ramp} {vddd} {1.4001e-5 + ramp} 0 {1.7e-5 + ramp} 0
++ {1.7001e-5 + ramp} {vddd} {2.1e-5 + ramp} {vddd} {2.1001e-5 + ramp} 0 {2.105e-5 + ramp} 0
++ {2.1051e-5 + ramp} {vddd})
+
+* stop time as a node, so that the control block can read it
+vstop stop 0 {2.5e-5 + ramp}
 ren en_drive en 1k
 
 * count = 16, the datasheet count
@@ -55,8 +62,10 @@ xcol7 iout7 col7 0 column_load
 vcol7 col7 0 {vcol}
 
 .control
-save v(vdda) v(en) v(ready) v(xdut.xanalog.vref)
-tran 5n 125u 0 10n
+save v(vdda) v(en) v(ready) v(xdut.xanalog.vref) v(stop)
+op
+let stop_time = v(stop)
+tran 5n $&stop_time 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(vdda) v(en) v(ready) v(xdut.xanalog.vref)

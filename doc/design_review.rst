@@ -72,8 +72,9 @@ changes, crossings and under mismatch.
      - serious
      - ``arm`` holds on VDDA until the sequencer releases it after a synchronised ``ref_ok``, and a
        falling ``ref_ok`` drops ``ready`` and re-arms.
-     - ``benches/startup.sp``, row ``startup``: VDDA ramps of 1 us and 100 us with ``en`` high,
-       ``en`` with VDDA up, re-enable 50 ns after a drop. ``benches/modes.sp`` dips VDDA after
+     - ``benches/startup.sp``, row ``startup``: VDDA ramps of 1 us and 20 us with ``en`` high,
+       ``en`` with VDDA up, re-enable 50 ns after a drop; ``make startup-slow`` runs the same
+       bench with a 100 us ramp outside CI. ``benches/modes.sp`` dips VDDA after
        ``ready`` (R14).
    * - R8
      - An ``en`` low pulse of 50 ns between clock edges is never sampled, while the clamps collapse
