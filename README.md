@@ -54,31 +54,43 @@ devices' gm well above the pair's, which damps the loop through Cc without degen
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/menbias.toml` on this tree, from the
-schematic netlists (the buffer is not drawn yet). Each is the worst over tt, ss_cold and ff_hot and
-both column voltages where the row names them. Rows of the specification that are not built yet
-stand in `signoff/pending`.
+The figures below come from one whole `signoff run signoff/menbias.toml` on commit 1ce66de (the
+CI run of that commit). The buffer is simulated from its extracted layout in every bench, and the
+reference, mirror bank, switches and sequencer cells from their schematic netlists. signoff labels
+each row by its least-drawn block, so its table reads "on the schematic" for every row. Each figure
+is the worst over tt, ss_cold and ff_hot and both column voltages where the row names them. The
+drawn buffer alone (`signoff run signoff/menbias_buffer.toml`, same run) reads SIGNOFF PASS, with
+its loaded phase margin after extraction from 74.4 to 77.8 degrees. Rows not built yet stand in
+`signoff/pending`.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| wake (us) | at most 3 | 1.40 | tt, vcol 1.5 V |
-| function: ready after every output settled (us of margin) | at least 0 | 0.99 | ss_cold |
-| iq (uA) | at most 200 | 163 | tt |
-| pm_loaded (deg) | at least 50 | 77.6 | ff_hot |
-| pm_unloaded (deg) | at least 40 | 90.7 | ff_hot |
-| step settling (us) | at most 1 | 0.43 | ss_cold |
-| ring: closed-loop 10 mV step overshoot (%) | at most 20 | 8.98 | ss_cold, with the line |
-| iout (uA) | 5 to 17 | 8.49 to 15.0 | ss_cold, ff_hot |
-| iout_mismatch sigma (%) | at most 1.5 | 0.79 | tt, 30 samples |
-| ipd (uA) | at most 0.5 | 0.057 | ff_hot, VDDD 1.62 V |
-| startup (us) | at most 3 | 1.15 | ss_cold |
-| line against vref (mV) | at most 2 | 0.78 | ff_hot |
-| line voltage at tt (V) | 0.98 to 1.02 | 0.994 | tt |
-| follower error, 0.8 to 1.25 V (mV) | at most 2 | 0.62 | tt |
+| wake (us) | at most 3 | 2.00 | ss_cold, vcol 0.5 V |
+| function: ready after every output settled (us of margin) | at least 0 | 0.56 | ss_cold |
+| en to ready at count 16, worst of four clock phases (us) | at most 3 | 2.57 | ss_cold |
+| ref_ok and buf_en rising edges in one wake | at most 1 | 1 | every corner |
+| line excursion after its first approach (% of vref) | at most 2 | 0.12 | ff_hot |
+| iq (uA) | at most 200 | 154.6 | tt |
+| pm_loaded (deg) | at least 50 | 69.1 | ff_hot |
+| pm_unloaded (deg) | at least 40 | 78.0 | ff_hot |
+| step settling (us) | at most 1 | 0.23 | ss_cold |
+| ring: closed-loop 10 mV step overshoot (%) | at most 20 | 7.5 | ff_hot |
+| iout (uA) | 5 to 17 | 8.40 to 14.44 | ss_cold, ff_hot |
+| iout_mismatch sigma (%) | at most 1.5 | 0.54 | tt, 30 samples |
+| offset sigma, line against vref (mV) | at most 3 | 1.75 | tt, 30 samples |
+| ipd (uA) | at most 0.5 | 0.059 | ff_hot, VDDD 1.98 V |
+| startup, 1 us and 20 us VDDA ramps (us) | at most 3 | 1.52 | ss_cold |
+| ready high with an output out of band, per mode change (ns) | at most 100 | 57.7 | ss_cold, VDDA sag to 1.4 V |
+| recovery after a mode change (us) | at most 3 | 2.52 | ss_cold |
+| line against vref (mV) | at most 2 | 1.20 | ff_hot |
+| line voltage at tt (V) | 0.98 to 1.02 | 0.995 | tt |
+| follower error, 0.8 to 1.25 V at tt (mV) | at most 2 | 0.49 | tt |
+| follower error, vref plus and minus 75 mV (mV) | at most 2 | 1.25 | ff_hot |
 
-The power-down current holds the sequencer in reset and counts its output buffers and the clock gate
-cell at the clock pin as transistors. The flops themselves are co-simulated in Icarus and draw no
-current until the routed sequencer joins the bench.
+The wake stretch row (1.5 us) is missed at ss_cold and gates nothing. The power-down current counts
+the sequencer as the kit's cells synthesised from the RTL, with the clock running into the gate at
+the pin. The crossings of the specification's ranges are recorded in `doc/crossings.rst`, and the
+drawn buffer is shown in `doc/menbias_buffer_layout.png`.
 
 ## Use
 
@@ -97,5 +109,7 @@ configuration in `signoff/` and then the unit tests of the project's own measure
     make test
 
 `signoff sim signoff/menbias.toml BENCH --corner CORNER` runs one bench at one corner while
-designing. The design review of the plan is in `doc/design_review.rst`, and the design failures met
+designing. `make layout` draws the buffer, `make opinfo` prints the buffer's operating point from
+its schematic, `make startup-slow` runs the start-up bench with a 100 us VDDA ramp and
+`make crossings` the shortest benches at the crossings, all outside CI. The design review of the plan is in `doc/design_review.rst`, and the design failures met
 so far, with cause and fix, are in `doc/failures.rst`.
