@@ -23,10 +23,10 @@ rpd pd_drive pd 1k
 ven en_drive 0 pwl(0 {vddd} {1.4e-5 + ramp} {vddd} {1.4001e-5 + ramp} 0 {1.7e-5 + ramp} 0
 + {1.7001e-5 + ramp} {vddd} {2.1e-5 + ramp} {vddd} {2.1001e-5 + ramp} 0 {2.105e-5 + ramp} 0
 + {2.1051e-5 + ramp} {vddd})
+ren en_drive en 1k
 
 * stop time as a node, so that the control block can read it
 vstop stop 0 {2.5e-5 + ramp}
-ren en_drive en 1k
 
 * count = 16, the datasheet count
 rcount0 count0 0 1k
