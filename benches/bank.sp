@@ -40,11 +40,12 @@ xcol7 iout7 col7 0 column_load
 vcol7 col7 0 {vcol}
 
 .control
-save i(vcol0) i(vcol1) i(vcol2) i(vcol3) i(vcol4) i(vcol5) i(vcol6) i(vcol7) v(vref)
+save i(vcol0) i(vcol1) i(vcol2) i(vcol3) i(vcol4) i(vcol5) i(vcol6) i(vcol7) v(vref) v(en) v(ref_ok) i(vdda)
 tran 2n 4u
 meas tran vref_v avg v(vref) from=3.5u to=4u
 set wr_singlescale
 set wr_vecnames
-wrdata bank.dat i(vcol0) i(vcol1) i(vcol2) i(vcol3) i(vcol4) i(vcol5) i(vcol6) i(vcol7) v(vref)
+wrdata bank.dat i(vcol0) i(vcol1) i(vcol2) i(vcol3) i(vcol4) i(vcol5) i(vcol6) i(vcol7) v(vref) v(en)
++ v(ref_ok) i(vdda)
 .endc
 .end

@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+"""Block benches at one corner, the model's parameters from them, and the model's wake against the transistors'."""
+
+import os
+import re
+import subprocess
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+
+import parameters  # noqa: E402
+from measure import MeasureError, read_table  # noqa: E402
+
+WAKE_RUN = ("tran 1n 21.075u 0 2n", "tran 1n 4.4u 0 2n")
+WAKE_STOP_NS = 4400
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+def corner_lines(header):
+    """The corner's .param lines, repeated at the end of a deck so that they win over its defaults."""
+    with open(header) as handle:
+        return [line.rstrip("\n") for line in handle if line.lower().startswith(".param")]
+
+
+def deck(bench, header, netlist, replace=None):
+    with open(os.path.join(ROOT, bench)) as handle:
+        lines = handle.read().splitlines()
+    if lines[-1].strip().lower() != ".end":
+        raise BenchError(f"{bench} does not end with .end")
+
+    text = "\n".join(lines[1:-1])
+    if replace:
+        old, new = replace
+        if text.count(old) != 1:
+            raise BenchError(f"{bench}: '{old}' is not there exactly once")
+        text = text.replace(old, new)
+    text = text.replace("$PDK_ROOT", os.environ["PDK_ROOT"])
+    text = re.sub(r"^\.include\s+(?!/)(\S+)", lambda match: f".include {ROOT}/{match.group(1)}", text,
+                  flags=re.MULTILINE | re.IGNORECASE)
+
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", text]
+                     + corner_lines(header) + [".end", ""])
+
+
+def simulate(name, text, folder, output):
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice stopped on {name} with code {result.returncode}")
+    if re.search(r"^\s*error", log, re.MULTILINE | re.IGNORECASE):
+        raise BenchError(f"ngspice reported an error on {name}")
+    if output and not os.path.getsize(os.path.join(folder, output)):
+        raise BenchError(f"{name} wrote an empty {output}")
+    return log
+
+
+def run_model(parameter_values, folder, vdda, vddd):
+    source = os.path.join(folder, "model_parameters.sv")
+    with open(source, "w") as handle:
+        handle.write(parameters.defparams(parameter_values, "wake_tb.dut"))
+    binary = os.path.join(folder, "model_wake.vvp")
+    table = os.path.join(folder, "model_wake.dat")
+    compile_line = ["iverilog", "-g2012", "-o", binary, f"-Pwake_tb.VDDA_V={vdda}", f"-Pwake_tb.VDDD_V={vddd}",
+                    f"-Pwake_tb.STOP_NS={WAKE_STOP_NS}", os.path.join(ROOT, "rtl", "menbias_seq.sv"),
+                    os.path.join(HERE, "menbias.sv"), os.path.join(HERE, "wake_tb.sv"), source]
+    for command in (compile_line, ["vvp", "-n", binary, f"+table={table}"]):
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+        if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
+            raise BenchError(f"{command[0]} failed: {(result.stdout + result.stderr).strip()[-400:]}")
+    return read_table(table)
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdda = float(os.environ["SIGNOFF_VDD"])
+    vddd = float(os.environ.get("SIGNOFF_VDDD", vdda))
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+
+    def table(name):
+        return read_table(os.path.join(folder, name))
+
+    # block benches
+    values = {}
+    simulate("bank", deck("benches/bank.sp", header, netlist), folder, "bank.dat")
+    values.update(parameters.bank_parameters(table("bank.dat")))
+    simulate("step", deck("benches/step.sp", header, netlist), folder, "step.dat")
+    values.update(parameters.buffer_parameters(table("step.dat")))
+    simulate("loop", deck("benches/loop.sp", header, netlist), folder, "loop_ac.dat")
+    values.update(parameters.loop_parameters(table("loop_ac.dat")))
+    log = simulate("monitor", deck("benches/monitor.sp", header, netlist), folder, None)
+    values.update(parameters.monitor_parameters(log))
+    simulate("pd", deck("benches/pd.sp", header, netlist), folder, "pd.dat")
+    values.update(parameters.power_down_parameters(table("pd.dat")))
+
+    # one wake of the whole macro on transistors, which also gives the quiescent current
+    simulate("wake", deck("benches/wake.sp", header, netlist, WAKE_RUN), folder, "wake.dat")
+    transistors = parameters.transistor_wake(table("wake.dat"))
+    values["IQ_UA"] = transistors["iq_ua"]
+
+    with open(os.path.join(folder, "model_parameters.txt"), "w") as handle:
+        for name in sorted(values):
+            handle.write(f"{name} {values[name]:.6g}\n")
+
+    # the same wake in the model
+    model = parameters.transistor_wake(run_model(values, folder, vdda, vddd))
+
+    for name in sorted(values):
+        print(f"{name.lower()} = {values[name]:.6g}")
+    print(f"wake_transistor_us = {transistors['wake_us']:.6g}")
+    print(f"wake_model_us = {model['wake_us']:.6g}")
+    print(f"en_to_ready_transistor_us = {transistors['en_to_ready_us']:.6g}")
+    print(f"en_to_ready_model_us = {model['en_to_ready_us']:.6g}")
+    print(f"wake_error_pct = {parameters.wake_error_pct(model['wake_us'], transistors['wake_us']):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, MeasureError, OSError, KeyError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,165 @@
+`timescale 1ns/1ps
+
+module menbias_model #(
+    parameter real STEP_NS = 1.0,
+
+    // reference and detector
+    parameter real VREF_V = 1.0,
+    parameter real REF_DELAY_NS = 40.0,
+    parameter real REF_TAU_NS = 250.0,
+    parameter real DETECT_DELAY_NS = 300.0,
+
+    // VDDA monitor
+    parameter real TRIP_V = 1.50,
+    parameter real RELEASE_V = 1.53,
+
+    // column outputs
+    parameter real IOUT_UA = 10.0,
+    parameter real BANK_DELAY_NS = 60.0,
+    parameter real BANK_TAU_NS = 180.0,
+
+    // line buffer
+    parameter real BUFFER_DELAY_NS = 380.0,
+    parameter real SLEW_UP_V_US = 3.4,
+    parameter real SLEW_DOWN_V_US = 3.0,
+    parameter real CROSSOVER_MHZ = 2.0,
+    parameter real PHASE_MARGIN_DEG = 70.0,
+    parameter real LINE_PF = 20.0,
+
+    // supply currents
+    parameter real IQ_UA = 155.0,
+    parameter real BANK_SUPPLY_UA = 40.0,
+    parameter real IPD_UA = 0.06
+) (
+    input  logic       clk,
+    input  logic       en,
+    input  logic       pd,
+    input  logic [5:0] count,
+    input  real        vdda,
+    output logic       ready,
+    output logic       ref_ok,
+    output logic       stup_rel,
+    output logic       buf_en,
+    output real        vref,
+    output real        vline,
+    output real        iout,
+    output real        isupply
+);
+
+    localparam real PI = 3.14159265358979;
+
+    // closed loop of a two-pole loop gain with this crossover and margin
+    function automatic real margin_of(input real zeta);
+        real root;
+        root = $sqrt($sqrt(1.0 + 4.0 * zeta ** 4) - 2.0 * zeta ** 2);
+        return $atan(2.0 * zeta / root) * 180.0 / PI;
+    endfunction
+
+    function automatic real damping_for(input real margin_deg);
+        real low, high, middle;
+        low = 0.01;
+        high = 5.0;
+        repeat (60) begin
+            middle = 0.5 * (low + high);
+            if (margin_of(middle) < margin_deg) low = middle;
+            else high = middle;
+        end
+        return middle;
+    endfunction
+
+    localparam real ZETA = damping_for(PHASE_MARGIN_DEG);
+    localparam real OMEGA = 2.0 * PI * CROSSOVER_MHZ * 1.0e-3
+                            / $sqrt($sqrt(1.0 + 4.0 * ZETA ** 4) - 2.0 * ZETA ** 2);
+    localparam real SLEW_UP = SLEW_UP_V_US * 1.0e-3;
+    localparam real SLEW_DOWN = SLEW_DOWN_V_US * 1.0e-3;
+
+    // monitor with hysteresis
+    logic supply_good;
+    initial begin
+        supply_good = 1'b0;
+        #0 if (vdda >= RELEASE_V) supply_good = 1'b1;
+    end
+
+    always @(vdda)
+        if (vdda < TRIP_V) supply_good = 1'b0;
+        else if (vdda >= RELEASE_V) supply_good = 1'b1;
+
+    // the switches turn the reference and the bank on with en, ahead of the clock
+    logic powered;
+    assign powered = en && !pd && supply_good;
+
+    realtime powered_since, enabled_since;
+    real ref_level, bank_level, speed;
+    logic held, buffer_on;
+
+    initial begin
+        ref_level = 0.0;
+        bank_level = 0.0;
+        speed = 0.0;
+        vline = 0.0;
+        held = 1'b0;
+        buffer_on = 1'b0;
+    end
+
+    always @(posedge powered) powered_since = $realtime;
+
+    always @(negedge powered) begin
+        ref_level = 0.0;
+        bank_level = 0.0;
+        held = 1'b0;
+    end
+
+    assign ref_ok = powered && held;
+
+    menbias_seq sequencer (
+        .clk(clk), .en(en), .pd(pd), .ref_ok(ref_ok), .count(count),
+        .stup_rel(stup_rel), .buf_en(buf_en), .ready(ready)
+    );
+
+    // the line is clamped to VSS until the buffer is enabled
+    always @(posedge buf_en) enabled_since = $realtime;
+
+    always @(negedge buf_en) begin
+        buffer_on = 1'b0;
+        speed = 0.0;
+        vline = 0.0;
+    end
+
+    // time steps while anything moves
+    real elapsed, accel;
+    always begin
+        wait (powered || buf_en);
+        #(STEP_NS);
+
+        if (powered) begin
+            elapsed = $realtime - powered_since;
+            if (elapsed >= DETECT_DELAY_NS) held = 1'b1;
+            if (elapsed >= REF_DELAY_NS)
+                ref_level = ref_level + (1.0 - ref_level) * (1.0 - $exp(-STEP_NS / REF_TAU_NS));
+            if (elapsed >= BANK_DELAY_NS)
+                bank_level = bank_level + (1.0 - bank_level) * (1.0 - $exp(-STEP_NS / BANK_TAU_NS));
+        end
+
+        if (buf_en && $realtime - enabled_since >= BUFFER_DELAY_NS) buffer_on = 1'b1;
+        if (buffer_on) begin
+            accel = OMEGA * OMEGA * (VREF_V * ref_level - vline) - 2.0 * ZETA * OMEGA * speed;
+            speed = speed + accel * STEP_NS;
+            if (speed > SLEW_UP) speed = SLEW_UP;
+            if (speed < -SLEW_DOWN) speed = -SLEW_DOWN;
+            vline = vline + speed * STEP_NS;
+        end
+    end
+
+    // outputs and supply current
+    always @* begin
+        vref = VREF_V * ref_level;
+        iout = IOUT_UA * 1.0e-6 * bank_level;
+        if (!powered)
+            isupply = IPD_UA * 1.0e-6;
+        else
+            isupply = 1.0e-6 * (IPD_UA + BANK_SUPPLY_UA * bank_level
+                      + (buffer_on ? IQ_UA - BANK_SUPPLY_UA - IPD_UA : 0.0)
+                      + LINE_PF * 1.0e3 * (speed > 0.0 ? speed : 0.0));
+    end
+
+endmodule

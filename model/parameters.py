@@ -1,0 +1,178 @@
+"""Parameters of the real-number model, taken from the block benches' waveforms."""
+
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+
+from measure import (MeasureError, column, crossings, final_value, loop_figures,  # noqa: E402
+                     one_wake, power_down_currents, rising_crossing, settle_time, wake_windows)
+
+OUTPUTS = 8
+FIRST_BAND = 0.1
+SETTLED_BAND = 0.01
+SLEW_LOW = 0.2
+SLEW_HIGH = 0.8
+STILL_WINDOW_S = 0.1e-6
+
+# model parameter, unit, and the bench that gives it
+NAMES = {
+    "VREF_V": "bank", "REF_DELAY_NS": "bank", "REF_TAU_NS": "bank", "DETECT_DELAY_NS": "bank",
+    "IOUT_UA": "bank", "BANK_DELAY_NS": "bank", "BANK_TAU_NS": "bank", "BANK_SUPPLY_UA": "bank",
+    "BUFFER_DELAY_NS": "step", "SLEW_UP_V_US": "step", "SLEW_DOWN_V_US": "step",
+    "CROSSOVER_MHZ": "loop", "PHASE_MARGIN_DEG": "loop",
+    "TRIP_V": "monitor", "RELEASE_V": "monitor",
+    "IPD_UA": "pd", "IQ_UA": "wake",
+}
+
+
+def logic_high(table):
+    return 0.5 * float(np.max(column(table, "v(en)")))
+
+
+def first_order(time, values, start):
+    """Delay and time constant in ns of a first-order rise through the trace's 10% and 1% points."""
+    final = final_value(time, values)
+    if final <= 0:
+        raise MeasureError("the trace does not rise")
+    after = time >= start
+    first = rising_crossing(time[after], values[after], FIRST_BAND * final)
+    settled = settle_time(time, values, final, SETTLED_BAND * final, start)
+    tau = (settled - first) / (math.log(1 / SETTLED_BAND) - math.log(1 / (1 - FIRST_BAND)))
+    if tau <= 0:
+        raise MeasureError("the trace settles before it rises")
+    delay = first - start - tau * math.log(1 / (1 - FIRST_BAND))
+    return max(delay, 0.0) * 1e9, tau * 1e9
+
+
+def bank_parameters(table):
+    time = column(table, "time")
+    start = rising_crossing(time, column(table, "v(en)"), logic_high(table))
+    vref = column(table, "v(vref)")
+    current = -np.mean([column(table, f"i(vcol{index})") for index in range(OUTPUTS)], axis=0)
+    ref_delay, ref_tau = first_order(time, vref, start)
+    bank_delay, bank_tau = first_order(time, current, start)
+    detect = rising_crossing(time, column(table, "v(ref_ok)"), logic_high(table))
+    return {
+        "VREF_V": final_value(time, vref),
+        "REF_DELAY_NS": ref_delay,
+        "REF_TAU_NS": ref_tau,
+        "DETECT_DELAY_NS": (detect - start) * 1e9,
+        "IOUT_UA": final_value(time, current) * 1e6,
+        "BANK_DELAY_NS": bank_delay,
+        "BANK_TAU_NS": bank_tau,
+        "BANK_SUPPLY_UA": -final_value(time, column(table, "i(vdda)")) * 1e6,
+    }
+
+
+def edge_rate(time, values, since, before, start_level, end_level):
+    """Slope in V/s between 20% and 80% of a move from start_level to end_level, either way."""
+    inside = (time >= since) & (time < before)
+    window_time, window_values = time[inside], values[inside]
+    sign = 1.0 if end_level > start_level else -1.0
+    swing = end_level - start_level
+    first = rising_crossing(window_time, sign * window_values, sign * (start_level + SLEW_LOW * swing))
+    last = rising_crossing(window_time, sign * window_values, sign * (start_level + SLEW_HIGH * swing))
+    if last <= first:
+        raise MeasureError("the edge has no slope")
+    return (SLEW_HIGH - SLEW_LOW) * abs(swing) / (last - first), first
+
+
+def buffer_parameters(table):
+    """Enable delay and slew rates of the line from the step bench."""
+    time = column(table, "time")
+    line = column(table, "v(line)")
+    source = column(table, "v(src)")
+    enable = column(table, "v(buf_en)")
+    start = rising_crossing(time, enable, 0.5 * float(np.max(enable)))
+    rising, falling = crossings(time, source, 0.5 * (float(np.max(source)) + float(np.min(source))))
+    if not rising or not falling or rising[0] > falling[-1]:
+        raise MeasureError("the step source needs a rising and then a falling edge")
+
+    # wake of the buffer, from the clamped line to the source level
+    woken = (time >= start) & (time < rising[0])
+    level = final_value(time[woken], line[woken], STILL_WINDOW_S)
+    slew_up, first = edge_rate(time, line, start, rising[0], 0.0, level)
+    delay = first - SLEW_LOW * level / slew_up - start
+
+    # falling step, which the output sink limits
+    edge = falling[-1]
+    high = final_value(time[time < edge], line[time < edge], STILL_WINDOW_S)
+    low = final_value(time[time >= edge], line[time >= edge], STILL_WINDOW_S)
+    slew_down, _ = edge_rate(time, line, edge, time[-1] + 1, high, low)
+    return {
+        "BUFFER_DELAY_NS": max(delay, 0.0) * 1e9,
+        "SLEW_UP_V_US": slew_up * 1e-6,
+        "SLEW_DOWN_V_US": slew_down * 1e-6,
+    }
+
+
+def loop_parameters(table):
+    figures = loop_figures(table)
+    return {"CROSSOVER_MHZ": figures["ugf_loaded_mhz"], "PHASE_MARGIN_DEG": figures["pm_loaded_deg"]}
+
+
+def printed(text, name):
+    """The value of `name = number` in a simulator log; exactly one must be there."""
+    found = re.findall(rf"^\s*{name}\s*=\s*(\S+)", text, re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"{name} is printed {len(found)} times")
+    try:
+        return float(found[0])
+    except ValueError as error:
+        raise MeasureError(f"{name} is not a number: {found[0]}") from error
+
+
+def monitor_parameters(log):
+    trip, release = printed(log, "trip_v"), printed(log, "release_v")
+    if not trip < release:
+        raise MeasureError("the monitor releases below its trip level")
+    return {"TRIP_V": trip, "RELEASE_V": release}
+
+
+def power_down_parameters(table):
+    totals = [analog + digital for analog, digital in power_down_currents(table)]
+    return {"IPD_UA": max(totals)}
+
+
+def transistor_wake(table):
+    windows = wake_windows(table)
+    if len(windows) != 1:
+        raise MeasureError(f"{len(windows)} wakes where one was run")
+    return one_wake(table, *windows[0])
+
+
+def wake_error_pct(model_us, transistor_us):
+    if transistor_us <= 0 or model_us <= 0:
+        raise MeasureError("a wake time that is not positive")
+    return 100 * abs(model_us - transistor_us) / transistor_us
+
+
+def defparams(parameters, instance):
+    missing = sorted(set(NAMES) - set(parameters))
+    if missing:
+        raise MeasureError("no value for " + ", ".join(missing))
+    lines = ["module model_parameters;"]
+    lines += [f"    defparam {instance}.{name} = {parameters[name]:.6g};" for name in sorted(NAMES)]
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def read_parameters(path):
+    parameters = {}
+    try:
+        with open(path) as handle:
+            for line in handle:
+                fields = line.split()
+                if len(fields) != 2 or fields[0] not in NAMES:
+                    raise MeasureError(f"{path}: unreadable line: {line.strip()}")
+                parameters[fields[0]] = float(fields[1])
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from error
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number") from error
+    return parameters
