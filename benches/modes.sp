@@ -1,5 +1,5 @@
 modes: whole macro through en glitches after ready, pd during a wake and VDDA dips after ready
-.param vdd=1.8 vddd=1.8 vcol=1.5
+.param vdd=1.8 vddd=1.8 vcol=1.5 part=1
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include spice/menbias.spice
 .include spice/loads.spice
@@ -9,29 +9,37 @@ modes: whole macro through en glitches after ready, pd during a wake and VDDA di
 * tolerance at these time steps, so it is tightened in every bench with logic
 .option trtol=1
 
-* VDDA to 0 V, 1.0 V and 1.4 V for 1 us with 100 ns edges
-vdda vdda 0 pwl(0 {vdd} 33.5u {vdd} 33.6u 0 34.6u 0 34.7u {vdd}
-+ 38.5u {vdd} 38.6u 1.0 39.6u 1.0 39.7u {vdd}
-+ 43.5u {vdd} 43.6u 1.4 44.6u 1.4 44.7u {vdd})
 vddd vddd 0 {vddd}
 
 * clock edges at 20.5 ns past each 100 ns
 vclk clk_drive 0 pulse(0 {vddd} 20n 1n 1n 49n 100n)
 rclk clk_drive clk 1k
 
-* en low for 20 ns and 90 ns between clock edges, 50 ns and 150 ns across one, then 1 us twice
-ven en_drive 0 pwl(0 0 0.2u 0 0.201u {vddd}
-+ 4.03u {vddd} 4.031u 0 4.05u 0 4.051u {vddd}
-+ 8.0u {vddd} 8.001u 0 8.05u 0 8.051u {vddd}
-+ 12.025u {vddd} 12.026u 0 12.115u 0 12.116u {vddd}
-+ 16.05u {vddd} 16.051u 0 16.2u 0 16.201u {vddd}
-+ 20u {vddd} 20.001u 0 21u 0 21.001u {vddd}
-+ 26u {vddd} 26.001u 0 27u 0 27.001u {vddd})
-ren en_drive en 1k
+* The mode changes run in two parts of about 26 us, so that the halves can run side by side.
+* Each part's pattern is a source scaled by 1 in its own part and by 0 in the other, in series
+* with the other part's.
 
-* pd high for 200 ns and 2 us, 0.8 us into the wakes that follow the 1 us en lows
-vpd pd_drive 0 pwl(0 0 21.8u 0 21.801u {vddd} 22u {vddd} 22.001u 0
-+ 27.8u 0 27.801u {vddd} 29.8u {vddd} 29.801u 0)
+* part 1: en low for 20 ns and 90 ns between clock edges, 50 ns and 150 ns across one, then for
+* 1 us, and pd high for 200 ns 0.8 us into the wake that follows
+ven1 en_first 0 pwl(0 0 0.2u 0 0.201u {vddd*(2-part)}
++ 4.03u {vddd*(2-part)} 4.031u 0 4.05u 0 4.051u {vddd*(2-part)}
++ 8.0u {vddd*(2-part)} 8.001u 0 8.05u 0 8.051u {vddd*(2-part)}
++ 12.025u {vddd*(2-part)} 12.026u 0 12.115u 0 12.116u {vddd*(2-part)}
++ 16.05u {vddd*(2-part)} 16.051u 0 16.2u 0 16.201u {vddd*(2-part)}
++ 20u {vddd*(2-part)} 20.001u 0 21u 0 21.001u {vddd*(2-part)})
+vpd1 pd_first 0 pwl(0 0 21.8u 0 21.801u {vddd*(2-part)} 22u {vddd*(2-part)} 22.001u 0)
+
+* part 2: en low for 1 us, pd high for 2 us 0.8 us into the wake that follows, then VDDA to 0 V,
+* 1.0 V and 1.4 V for 1 us with 100 ns edges
+ven2 en_drive en_first pwl(0 0 0.2u 0 0.201u {vddd*(part-1)}
++ 4u {vddd*(part-1)} 4.001u 0 5u 0 5.001u {vddd*(part-1)})
+vpd2 pd_drive pd_first pwl(0 0 5.8u 0 5.801u {vddd*(part-1)} 7.8u {vddd*(part-1)} 7.801u 0)
+vdda supply 0 {vdd}
+vdip vdda supply pwl(0 0 11.5u 0 11.6u {-vdd*(part-1)} 12.6u {-vdd*(part-1)} 12.7u 0
++ 16.5u 0 16.6u {(1.0-vdd)*(part-1)} 17.6u {(1.0-vdd)*(part-1)} 17.7u 0
++ 21.5u 0 21.6u {(1.4-vdd)*(part-1)} 22.6u {(1.4-vdd)*(part-1)} 22.7u 0)
+
+ren en_drive en 1k
 rpd pd_drive pd 1k
 
 * count = 16, the datasheet count
@@ -69,7 +77,7 @@ vcol7 col7 0 {vcol}
 
 .control
 save v(en) v(pd) v(vdda) v(ready) v(line4) v(xdut.xanalog.vref) i(vcol0) i(vcol1) i(vcol2) i(vcol3) i(vcol4) i(vcol5) i(vcol6) i(vcol7)
-tran 2n 48.5u 0 2n
+tran 2n 26.5u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata modes.dat v(en) v(pd) v(vdda) v(ready) v(line4) v(xdut.xanalog.vref) i(vcol0) i(vcol1) i(vcol2) i(vcol3) i(vcol4) i(vcol5) i(vcol6) i(vcol7)
