@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl seq layout layout-png wake startup-slow crossings opinfo signoff unit test clean
+.PHONY: all netlists rtl seq flow layout layout-png wake startup-slow crossings opinfo signoff unit test clean
 
 all: netlists rtl seq layout
 
@@ -40,12 +40,17 @@ build/menbias_seq.vvp: rtl/menbias_seq.sv
 
 seq: build/menbias_seq.spice
 
-build/menbias_seq.json: rtl/menbias_seq.sv scripts/seq_synth.tcl
-	@mkdir -p build
-	yosys -q -l build/menbias_seq.yosys.log -c scripts/seq_synth.tcl
+flow: build/flow/menbias_seq.cdl
 
-build/menbias_seq.spice: build/menbias_seq.json scripts/seq_netlist.py
-	python3 scripts/seq_netlist.py $< $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice $@
+FLOW_SOURCES := rtl/menbias_seq.sv flow/config.mk flow/constraint.sdc flow/pre_place.tcl flow/final.tcl \
+    flow/figures.py flow/run.sh
+
+build/flow/menbias_seq.cdl: $(FLOW_SOURCES)
+	flow/run.sh build/flow
+
+build/menbias_seq.spice: build/flow/menbias_seq.cdl scripts/seq_netlist.py
+	python3 scripts/seq_netlist.py $< $(FLOW_HOME)/platforms/sky130hd/cdl/sky130hd.cdl \
+	    $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice $@
 
 wake: all
 	signoff sim signoff/menbias.toml wake --corner tt

@@ -88,7 +88,8 @@ changes, crossings and under mismatch.
      - The stock flow reads only the typical Liberty, so the slack would be typical with no derate.
      - serious
      - The flow script sets the slow and fast corners with a 5% derate.
-     - The flow script is not built yet.
+     - ``flow/run.sh`` runs the stock OpenROAD flow at the slow and fast corners, and
+       ``flow/constraint.sdc`` sets the 5% derate. Rows ``seq_slack`` and ``seq_violations``.
    * - R10
      - At a 0.5 V column at ff_hot two Vdsat of 0.2 V and 0.1 V of margin leave nothing.
      - minor
@@ -151,8 +152,8 @@ changes, crossings and under mismatch.
    * - R17
      - The Icarus co-simulation stops a wake run at one crossing with a time reversal.
      - serious
-     - The sequencer is synthesised with Yosys and simulated as the kit's cells on VDDD
-       (``make seq``); the flops' VDDD current counts in ``ipd``.
+     - The sequencer goes through the stock OpenROAD flow and is simulated as its routed kit
+       cells on VDDD (``make seq``). The flops' VDDD current counts in ``ipd``.
      - Every bench with logic includes ``build/menbias_seq.spice``; the crossing runs of
        ``make crossings`` complete.
    * - R18

@@ -1,98 +1,93 @@
 #!/usr/bin/env python3
-"""Type out the synthesised sequencer as an ngspice subcircuit of sky130_fd_sc_hd cells.
+"""Type out the routed sequencer as an ngspice subcircuit of sky130_fd_sc_hd cells.
 
-usage: seq_netlist.py NETLIST.json KIT.spice OUT.spice
+usage: seq_netlist.py ROUTED.cdl MASTERS.cdl KIT.spice OUT.spice
 """
 
-import json
 import re
 import sys
 
 MODULE = "menbias_seq"
 PORTS = ["VDDD", "VSS", "clk", "en", "pd", "ref_ok", "count0", "count1", "count2", "count3",
          "count4", "count5", "stup_rel", "buf_en", "ready"]
-POWER = {"VPWR": "VDDD", "VPB": "VDDD", "VGND": "VSS", "VNB": "VSS"}
-CONSTANT = {"0": "VSS", "1": "VDDD"}
+SUPPLIES = {"VDD": "VDDD", "VSS": "VSS"}
 
 
-def kit_ports(path):
-    ports = {}
+def cards(path):
     card = None
-    with open(path) as kit:
-        for line in kit:
-            if card is not None and line.startswith("+"):
+    with open(path) as source:
+        for line in source:
+            if line.startswith("+"):
+                if card is None:
+                    raise SystemExit(f"{path}: continuation without a card")
                 card += line[1:].split()
                 continue
             if card:
-                ports[card[1]] = card[2:]
-            card = line.split() if line.lower().startswith(".subckt") else None
+                yield card
+            card = None if line.startswith("*") else line.split()
     if card:
-        ports[card[1]] = card[2:]
-    return ports
+        yield card
+
+
+def subckt_ports(path):
+    return {card[1]: card[2:] for card in cards(path) if card[0].lower() == ".subckt"}
 
 
 def spice_name(name):
-    name = name.lstrip("\\")
+    name = name.replace("\\", "")
     name = re.sub(r"\[(\d+)\]$", r"\1", name)
     return re.sub(r"[^A-Za-z0-9_]", "_", name)
 
 
-def net_names(module):
-    names = {}
+def routed_cells(path):
+    ports, cells = None, []
+    for card in cards(path):
+        kind = card[0].lower()
+        if kind == ".subckt" and card[1] == MODULE:
+            ports = card[2:]
+        elif kind.startswith("x") and ports is not None:
+            cells.append((card[0], card[1:-1], card[-1]))
+        elif kind == ".ends":
+            break
+    if ports is None:
+        raise SystemExit(f"{path} has no subcircuit {MODULE}")
+    return ports, cells
 
-    # ports first, then the other names that the RTL gave
-    for port, entry in module["ports"].items():
-        bits = entry["bits"]
-        for index, bit in enumerate(bits):
-            names[bit] = port + (str(index) if len(bits) > 1 else "")
-    for name, entry in sorted(module["netnames"].items()):
-        if entry["hide_name"]:
-            continue
-        bits = entry["bits"]
-        for index, bit in enumerate(bits):
-            if isinstance(bit, int) and bit not in names:
-                names[bit] = spice_name(name) + (f"_{index}" if len(bits) > 1 else "")
+
+def net_names(ports, cells):
+    names = {}
+    for port in ports:
+        names[port] = SUPPLIES.get(port, spice_name(port))
+    if sorted(names.values()) != sorted(PORTS):
+        raise SystemExit(f"{MODULE} has the pins {sorted(names.values())}, not those of the subcircuit")
+
+    # inner nets after their routed names, made unique against the pins and each other
+    taken = set(names.values())
+    for _, nodes, _ in cells:
+        for node in nodes:
+            if node in names:
+                continue
+            name = spice_name(node)
+            while name in taken:
+                name += "_"
+            names[node] = name
+            taken.add(name)
     return names
 
 
-def instance_lines(module, ports, directions):
-    names = net_names(module)
-
-    def net(bit):
-        if isinstance(bit, str):
-            return CONSTANT[bit]
-        return names.setdefault(bit, f"n{bit}")
-
+def instance_lines(cells, masters, kit):
+    ports, cells = cells
+    names = net_names(ports, cells)
     lines = []
-    used = set()
-    for number, (name, cell) in enumerate(sorted(module["cells"].items())):
-        kind = cell["type"]
-        if kind not in ports:
-            raise SystemExit(f"{kind} is not a subcircuit of the kit")
-        connections = cell["connections"]
-
-        # flops after the register that they hold, other cells after the RTL name or a number
-        if not cell["hide_name"]:
-            instance = "x" + spice_name(name)
-        elif "Q" in connections:
-            instance = "x" + net(connections["Q"][0])
-        else:
-            instance = f"x{kind.split('__')[1]}_{number}"
-        if instance in used:
-            instance += f"_{number}"
-        used.add(instance)
-
-        nodes = []
-        for pin in ports[kind]:
-            if pin in POWER:
-                nodes.append(POWER[pin])
-            elif pin in connections:
-                nodes.append(net(connections[pin][0]))
-            elif directions.get(kind, {}).get(pin) == "output":
-                nodes.append(f"{instance[1:]}_{pin}_open")
-            else:
-                raise SystemExit(f"{instance}: pin {pin} of {kind} is not connected")
-        lines.append(" ".join([instance] + nodes + [kind]))
+    for instance, nodes, master in cells:
+        if master not in kit:
+            raise SystemExit(f"{instance}: {master} is not a subcircuit of the kit")
+        if masters.get(master) != kit[master]:
+            raise SystemExit(f"{instance}: the pins of {master} differ between the flow and the kit")
+        if len(nodes) != len(kit[master]):
+            raise SystemExit(f"{instance}: {len(nodes)} nodes for the {len(kit[master])} pins of {master}")
+        lines.append(" ".join(["x" + spice_name(instance[1:])] + [names[node] for node in nodes]
+                              + [master]))
     return lines
 
 
@@ -107,23 +102,12 @@ def wrap(words, width=100):
 
 
 def main(argv):
-    if len(argv) != 4:
+    if len(argv) != 5:
         print(__doc__.strip().splitlines()[-1], file=sys.stderr)
         return 2
-    with open(argv[1]) as source:
-        modules = json.load(source)["modules"]
-    module = modules[MODULE]
-    directions = {name: {pin: entry["direction"] for pin, entry in cell["ports"].items()}
-                  for name, cell in modules.items() if name != MODULE}
-    ports = kit_ports(argv[2])
-
-    pins = set(net_names(module)[bit] for entry in module["ports"].values() for bit in entry["bits"])
-    if pins != set(PORTS[2:]):
-        raise SystemExit(f"{MODULE} has the pins {sorted(pins)}, not those of the subcircuit")
-
-    body = instance_lines(module, ports, directions)
-    with open(argv[3], "w") as out:
-        out.write(f"* generated by scripts/seq_netlist.py from the yosys netlist of rtl/{MODULE}.sv,"
+    body = instance_lines(routed_cells(argv[1]), subckt_ports(argv[2]), subckt_ports(argv[3]))
+    with open(argv[4], "w") as out:
+        out.write(f"* generated by scripts/seq_netlist.py from the routed rtl/{MODULE}.sv of flow/run.sh,"
                   " do not edit\n\n")
         out.write("\n".join(wrap([".subckt", MODULE] + PORTS)) + "\n")
         for line in body:
