@@ -23,6 +23,9 @@ EDGE_GUARD_S = 20e-9
 OUTPUTS = 8
 APPROACH_BAND = 0.05
 MERGE_GAP_S = 1.5e-6
+COMPLIANCE_REFERENCE_V = 1.0
+COMPLIANCE_BAND = 0.01
+RAMP_FLAT_V = 1e-6
 
 
 class MeasureError(Exception):
@@ -195,6 +198,123 @@ def loop_figures(table):
         figures[f"ugf_{load}_mhz"] = crossover
         figures[f"pm_{load}_deg"] = margin
     return figures
+
+
+def line_loop_figures(table):
+    gain = column(table, "t_re") + 1j * column(table, "t_im")
+    if gain[0].real <= 0:
+        raise MeasureError("the loop gain is not positive at dc")
+    crossover, margin = loop_margins(column(table, "frequency"), gain)
+    return {"ugf_mhz": crossover, "pm_deg": margin}
+
+
+def rejection_curve(table):
+    """Frequency and rejection in dB of VDDA at the line, positive when the line moves less."""
+    frequency = column(table, "frequency")
+    magnitude = np.hypot(column(table, "line_re"), column(table, "line_im"))
+    if np.any(magnitude <= 0):
+        raise MeasureError("the line has no response to the supply")
+    return frequency, -20 * np.log10(magnitude)
+
+
+def log_interpolate(frequency, values, at):
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at:g} Hz is outside the sweep")
+    return float(np.interp(np.log10(at), np.log10(frequency), values))
+
+
+def noise_spectrum(table):
+    """Frequency and output noise density of the line in V/sqrt(Hz)."""
+    frequency = column(table, "frequency")
+    density = column(table, "onoise_spectrum")
+    if np.any(density <= 0):
+        raise MeasureError("noise density not positive")
+    return frequency, density
+
+
+def noise_density_at(frequency, density, at):
+    return 10 ** log_interpolate(frequency, np.log10(density), at)
+
+
+def integrated_noise(frequency, density):
+    """Rms noise over the sweep, in V, from the density squared by trapezoids."""
+    power = density ** 2
+    return float(np.sqrt(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(frequency))))
+
+
+def column_ramp(table):
+    """Column voltage and sink currents (one row per output, in A) over the rising ramp.
+
+    The ramp runs from the last sample at the lowest column voltage to the first at the highest,
+    and the bank must hold every output within 1% over the 0.5 us before it starts.
+    """
+    time = column(table, "time")
+    voltage = column(table, "v(col)")
+    currents = np.array([-column(table, f"i(vsense{index})", f"vsense{index}#branch")
+                         for index in range(OUTPUTS)])
+    start = np.nonzero(voltage <= float(np.min(voltage)) + RAMP_FLAT_V)[0][-1]
+    stop = np.nonzero(voltage >= float(np.max(voltage)) - RAMP_FLAT_V)[0][0]
+    if stop - start < 10 or np.any(np.diff(voltage[start:stop + 1]) <= 0):
+        raise MeasureError("the column voltage does not ramp up once")
+
+    before = (time >= time[start] - FINAL_WINDOW_S) & (time <= time[start])
+    if time[before][0] > time[start] - 0.9 * FINAL_WINDOW_S:
+        raise MeasureError("the ramp starts too early to see the bank settled")
+    reference_running(column(table, "v(vref)")[time >= time[start] - FINAL_WINDOW_S])
+    held = currents[:, before]
+    if np.any(np.ptp(held, axis=1) > CURRENT_BAND * np.abs(np.mean(held, axis=1))):
+        raise MeasureError("the bank has not settled when the ramp starts")
+    return voltage[start:stop + 1], currents[:, start:stop + 1]
+
+
+def compliance_figures(voltage, currents):
+    """Range of the sink currents in uA, and the lowest column voltage of the band around 1.0 V.
+
+    The band is the stretch of column voltage, reaching down from 1.0 V, over which every output
+    stays within 1% of its own current at 1.0 V.
+    """
+    reference = COMPLIANCE_REFERENCE_V
+    if not voltage[0] <= reference <= voltage[-1]:
+        raise MeasureError(f"the ramp does not pass {reference:g} V")
+    at_reference = np.array([np.interp(reference, voltage, current) for current in currents])
+    if np.any(at_reference <= 0):
+        raise MeasureError("an output sinks no current at the reference voltage")
+    error = np.max(np.abs(currents / at_reference[:, None] - 1), axis=0)
+
+    below = int(np.searchsorted(voltage, reference))
+    outside = np.nonzero(error[:below] > COMPLIANCE_BAND)[0]
+    if not outside.size:
+        lowest = float(voltage[0])
+    else:
+        index = outside[-1]
+        if error[index + 1] > COMPLIANCE_BAND:
+            raise MeasureError("outputs out of their band at the reference voltage")
+        fraction = (error[index] - COMPLIANCE_BAND) / (error[index] - error[index + 1])
+        lowest = float(voltage[index] + fraction * (voltage[index + 1] - voltage[index]))
+    return {"iout_min_ua": float(np.min(currents)) * 1e6, "iout_max_ua": float(np.max(currents)) * 1e6,
+            "compliance_v": lowest}
+
+
+def step_edges(table):
+    """First rising edge of the step source and the first falling edge after it."""
+    time = column(table, "time")
+    source = column(table, "v(src)")
+    middle = 0.5 * (float(np.max(source)) + float(np.min(source)))
+    rising, falling = crossings(time, source, middle)
+    if not rising:
+        raise MeasureError("the step source never rises")
+    later = [edge for edge in falling if edge > rising[0]]
+    if not later:
+        raise MeasureError("the step source never falls after it rises")
+    return rising[0], later[0]
+
+
+def sleep_curves(table):
+    """Frame gap in s, and average supply current in uA when sleeping through it and when awake."""
+    curves = [column(table, name) for name in ("gap_s", "sleep_ua", "awake_ua")]
+    if any(np.any(values <= 0) for values in curves):
+        raise MeasureError("gap and currents must be positive")
+    return curves
 
 
 def overshoot_pct(time, step, output):
@@ -450,6 +570,14 @@ def bench_lines(bench, folder):
         return lines
     if bench == "loop":
         return list(loop_figures(table("loop_ac.dat")).items())
+    if bench == "loop_line":
+        return list(line_loop_figures(table("loop_line.dat")).items())
+    if bench == "psrr":
+        frequency, rejection = rejection_curve(table("psrr.dat"))
+        return [("psrr_1khz_db", log_interpolate(frequency, rejection, 1e3)),
+                ("psrr_1mhz_db", log_interpolate(frequency, rejection, 1e6))]
+    if bench == "iout_vcol":
+        return list(compliance_figures(*column_ramp(table("iout_vcol.dat"))).items())
     if bench == "ring":
         steps = table("ring.dat")
         lines = []

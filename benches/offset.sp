@@ -22,6 +22,10 @@ op
 if (v(vref) > 0.6) & (v(vref) < 1.4)
   let offset = 1e3*(v(line) - v(vref))
   echo "offset_mv = $&offset"
+  setplot noise1
+  set wr_singlescale
+  set wr_vecnames
+  wrdata line_noise.dat onoise_spectrum
   setplot noise2
   echo "noise_uv = $&line_noise"
 end

@@ -482,3 +482,210 @@ def test_final_value_weights_time_not_samples():
 def test_final_value_of_a_single_sample_fails():
     with pytest.raises(measure.MeasureError):
         measure.time_average(np.array([1e-6]), np.array([1.0]))
+
+
+def line_loop_table(sign=1):
+    frequency = np.logspace(0, 9, 451)
+    gain = two_pole(frequency, 1e4, 100.0, 1e6, sign=sign)
+    return {"frequency": frequency, "t_re": gain.real, "t_im": gain.imag}
+
+
+def test_line_loop_margin_known_answer():
+    # crossover near 0.786 MHz, where the second pole costs atan(0.786)
+    figures = measure.line_loop_figures(line_loop_table())
+    crossover = math.sqrt((math.sqrt(5) - 1) / 2)
+    assert figures["ugf_mhz"] == pytest.approx(crossover, rel=1e-2)
+    assert figures["pm_deg"] == pytest.approx(90 - math.degrees(math.atan(crossover)), abs=0.3)
+
+
+def test_line_loop_with_inverted_feedback_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.line_loop_figures(line_loop_table(sign=-1))
+
+
+def test_line_loop_command_without_its_file_fails(tmp_path):
+    write(tmp_path / "loop_ac.dat", line_loop_table())
+    result = subprocess.run([sys.executable, measure.__file__, "loop_line", str(tmp_path)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "pm_deg" not in result.stdout
+
+
+def supply_table(frequency):
+    gain = 1e-4 * (1 + 1j * frequency / 1e4)
+    return {"frequency": frequency, "line_re": gain.real, "line_im": gain.imag}
+
+
+def test_rejection_known_answer_and_sign():
+    frequency, rejection = measure.rejection_curve(supply_table(np.logspace(1, 8, 141)))
+    low = measure.log_interpolate(frequency, rejection, 1e3)
+    high = measure.log_interpolate(frequency, rejection, 1e6)
+    assert low == pytest.approx(80 - 10 * math.log10(1.01), abs=0.05)
+    assert high == pytest.approx(40 - 10 * math.log10(1.0001), abs=0.05)
+
+
+def test_rejection_outside_the_sweep_fails():
+    frequency, rejection = measure.rejection_curve(supply_table(np.logspace(4, 8, 81)))
+    with pytest.raises(measure.MeasureError):
+        measure.log_interpolate(frequency, rejection, 1e3)
+
+
+def test_rejection_command_prints_both_frequencies(tmp_path):
+    write(tmp_path / "psrr.dat", supply_table(np.logspace(1, 8, 141)))
+    result = subprocess.run([sys.executable, measure.__file__, "psrr", str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(lines["psrr_1khz_db"]) == pytest.approx(80, abs=0.1)
+    assert float(lines["psrr_1mhz_db"]) == pytest.approx(40, abs=0.1)
+
+
+def test_white_noise_known_answer():
+    frequency = np.logspace(3, 7, 81)
+    density = np.full_like(frequency, 10e-9)
+    assert measure.integrated_noise(frequency, density) == pytest.approx(10e-9 * math.sqrt(1e7 - 1e3), rel=1e-6)
+    assert measure.noise_density_at(frequency, density, 1e5) == pytest.approx(10e-9, rel=1e-9)
+
+
+def test_flicker_noise_known_answer():
+    frequency = np.logspace(3, 7, 81)
+    density = 100e-9 * np.sqrt(1e3 / frequency)
+    assert measure.noise_density_at(frequency, density, 1e3) == pytest.approx(100e-9, rel=1e-6)
+    assert measure.noise_density_at(frequency, density, 1e5) == pytest.approx(10e-9, rel=1e-6)
+    expected = math.sqrt(100e-9 ** 2 * 1e3 * math.log(1e4))
+    assert measure.integrated_noise(frequency, density) == pytest.approx(expected, rel=1e-2)
+
+
+@pytest.mark.parametrize("bad", [0.0, -1e-9])
+def test_noise_density_not_positive_fails(bad):
+    frequency = np.logspace(3, 7, 81)
+    density = np.full_like(frequency, 10e-9)
+    density[40] = bad
+    with pytest.raises(measure.MeasureError):
+        measure.noise_spectrum({"frequency": frequency, "onoise_spectrum": density})
+
+
+def test_noise_spectrum_garbled_file_fails(tmp_path):
+    path = tmp_path / "line_noise.dat"
+    path.write_text("frequency onoise_spectrum\n1e3 1e-8\n1e4 nan\n1e5 1e-8\n")
+    with pytest.raises(measure.MeasureError):
+        measure.noise_spectrum(measure.read_table(path))
+
+
+def ramp_table(knees, scales=None, vref=0.9, settled=True):
+    """Columns held at 0.3 V until 4 us, then ramped to 1.8 V in 20 us.
+
+    Output n sinks half its current at 0.3 V and rises linearly to its full current at knees[n].
+    """
+    time = np.arange(0, 25e-6, 10e-9)
+    voltage = np.clip(0.3 + 1.5 * (time - 4e-6) / 20e-6, 0.3, 1.8)
+    scales = scales or [1.0] * len(knees)
+    table = {"time": time, "v(col)": voltage, "v(vref)": np.where(time < 0.2e-6, 0.0, vref)}
+    for index, (knee, scale) in enumerate(zip(knees, scales)):
+        share = np.clip(0.5 + 0.5 * (voltage - 0.3) / (knee - 0.3), 0.5, 1.0)
+        current = 10e-6 * scale * share
+        if not settled:
+            current = current * np.where(time < 3.8e-6, 1.0, 1.05)
+        table[f"i(vsense{index})"] = -current
+    return table
+
+
+def knee_band_edge(knee):
+    return 0.3 + (knee - 0.3) * (1 - 2 * measure.COMPLIANCE_BAND)
+
+
+@pytest.mark.parametrize("slow", [2, 6])
+def test_compliance_takes_the_slowest_output_in_either_order(slow):
+    knees = [0.6] * 8
+    knees[slow] = 0.8
+    figures = measure.compliance_figures(*measure.column_ramp(ramp_table(knees)))
+    assert figures["compliance_v"] == pytest.approx(knee_band_edge(0.8), abs=2e-3)
+
+
+@pytest.mark.parametrize("high, low", [(1, 5), (5, 1)])
+def test_current_range_in_either_order(high, low):
+    scales = [1.0] * 8
+    scales[high] = 1.2
+    scales[low] = 0.8
+    figures = measure.compliance_figures(*measure.column_ramp(ramp_table([0.6] * 8, scales)))
+    assert figures["iout_max_ua"] == pytest.approx(12.0, rel=1e-3)
+    assert figures["iout_min_ua"] == pytest.approx(4.0, rel=1e-3)
+
+
+def test_compliance_within_band_over_the_whole_ramp():
+    table = ramp_table([0.6] * 8)
+    for index in range(8):
+        table[f"i(vsense{index})"] = np.full_like(table["time"], -10e-6)
+    assert measure.compliance_figures(*measure.column_ramp(table))["compliance_v"] == pytest.approx(0.3)
+
+
+def test_ramp_with_dead_reference_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.column_ramp(ramp_table([0.6] * 8, vref=0.0))
+
+
+def test_ramp_before_the_bank_settles_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.column_ramp(ramp_table([0.6] * 8, settled=False))
+
+
+def test_columns_that_never_ramp_fail():
+    table = ramp_table([0.6] * 8)
+    table["v(col)"] = np.full_like(table["time"], 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.column_ramp(table)
+
+
+def test_ramp_that_stops_short_of_the_reference_voltage_fails():
+    table = ramp_table([0.6] * 8)
+    table["v(col)"] = np.clip(table["v(col)"], None, 0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.compliance_figures(*measure.column_ramp(table))
+
+
+def test_step_edges_are_relative_to_the_source():
+    time = np.arange(0, 4e-6, 0.5e-9)
+    source = np.where((time >= 1.2e-6) & (time < 2.6e-6), 1.1, 0.9)
+    rising, falling = measure.step_edges({"time": time, "v(src)": source})
+    assert rising == pytest.approx(1.2e-6, abs=1e-9)
+    assert falling == pytest.approx(2.6e-6, abs=1e-9)
+
+
+def test_step_edges_skip_a_fall_before_the_rise():
+    time = np.arange(0, 4e-6, 0.5e-9)
+    source = np.where(time < 0.5e-6, 1.1, np.where((time >= 1.2e-6) & (time < 2.6e-6), 1.1, 0.9))
+    rising, falling = measure.step_edges({"time": time, "v(src)": source})
+    assert (rising, falling) == (pytest.approx(1.2e-6, abs=1e-9), pytest.approx(2.6e-6, abs=1e-9))
+
+
+def test_step_without_a_falling_edge_fails():
+    time = np.arange(0, 4e-6, 0.5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.step_edges({"time": time, "v(src)": np.where(time >= 1.2e-6, 1.1, 0.9)})
+
+
+def test_sleep_table_reads_its_three_columns(tmp_path):
+    path = tmp_path / "sleep.dat"
+    path.write_text("gap_s sleep_ua awake_ua\n5e-6 180 150\n1e-3 20 150\n1e-2 3 150\n")
+    gap, sleep, awake = measure.sleep_curves(measure.read_table(path))
+    assert list(gap) == [5e-6, 1e-3, 1e-2]
+    assert list(sleep) == [180, 20, 3]
+    assert list(awake) == [150, 150, 150]
+
+
+@pytest.mark.parametrize("text", [
+    "gap_s sleep_ua\n5e-6 180\n1e-2 3\n",
+    "gap_s sleep_ua awake_ua\n5e-6 180 150\n1e-2 three 150\n",
+    "gap_s sleep_ua awake_ua\n5e-6 180 150\n1e-2 3\n",
+    "gap_s sleep_ua awake_ua\n5e-6 180 150\n1e-2 -3 150\n",
+    "gap_s sleep_ua awake_ua\n",
+])
+def test_garbled_sleep_table_fails(tmp_path, text):
+    path = tmp_path / "sleep.dat"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.sleep_curves(measure.read_table(path))
+
+
+def test_missing_sleep_table_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "sleep.dat")
