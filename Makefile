@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl seq layout layout-png wake startup-slow crossings opinfo signoff unit test clean
+.PHONY: all netlists rtl seq layout layout-png wake startup-slow crossings opinfo datasheet signoff unit test clean
 
 all: netlists rtl seq layout
 
@@ -68,6 +68,24 @@ crossings: all
 	        --out build/crossings/$$bench || status=1; done; \
 	signoff sim signoff/crossings/menbias_crossings.toml wake --corner $(CROSSINGS) --at vcol=1.5 -j 4 \
 	    --out build/crossings/wake || status=1; exit $$status
+
+# datasheet plots in doc/ from fresh runs
+# the supply current against frame gap is read from build/datasheet/sleep.dat, which the real-number model writes
+DATASHEET := build/datasheet
+DATASHEET_SIM := signoff sim signoff/menbias.toml
+DATASHEET_CORNERS := --corner tt,ss_cold,ff_hot -j 3
+
+datasheet: all layout-png
+	@test -s $(DATASHEET)/sleep.dat || { echo "datasheet: $(DATASHEET)/sleep.dat is missing, it comes from the real-number model"; exit 1; }
+	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib
+	rm -rf $(addprefix $(DATASHEET)/,wake loop_line step iout_vcol offset psrr)
+	$(DATASHEET_SIM) wake $(DATASHEET_CORNERS) --at vcol=1.5 --out $(DATASHEET)/wake
+	$(DATASHEET_SIM) loop_line $(DATASHEET_CORNERS) --at cline=5p,10p,20p,40p,80p --out $(DATASHEET)/loop_line
+	$(DATASHEET_SIM) step $(DATASHEET_CORNERS) --out $(DATASHEET)/step
+	$(DATASHEET_SIM) iout_vcol $(DATASHEET_CORNERS) --out $(DATASHEET)/iout_vcol
+	$(DATASHEET_SIM) offset $(DATASHEET_CORNERS) --samples 0 --out $(DATASHEET)/offset
+	$(DATASHEET_SIM) psrr $(DATASHEET_CORNERS) --out $(DATASHEET)/psrr
+	python3 scripts/datasheet.py $(DATASHEET) doc
 
 signoff: all
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
