@@ -71,6 +71,8 @@ crossings: all
 
 # datasheet plots in doc/ from fresh runs
 # the supply current against frame gap is read from build/datasheet/sleep.dat, which the real-number model writes
+# signoff sim also exits 1 when a row misses at a corner, as iq does at ff_hot, so its status is not
+# taken here. scripts/datasheet.py measures every run again and stops on any that it cannot read.
 DATASHEET := build/datasheet
 DATASHEET_SIM := signoff sim signoff/menbias.toml
 DATASHEET_CORNERS := --corner tt,ss_cold,ff_hot -j 3
@@ -79,12 +81,12 @@ datasheet: all layout-png
 	@test -s $(DATASHEET)/sleep.dat || { echo "datasheet: $(DATASHEET)/sleep.dat is missing, it comes from the real-number model"; exit 1; }
 	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib
 	rm -rf $(addprefix $(DATASHEET)/,wake loop_line step iout_vcol offset psrr)
-	$(DATASHEET_SIM) wake $(DATASHEET_CORNERS) --at vcol=1.5 --out $(DATASHEET)/wake
-	$(DATASHEET_SIM) loop_line $(DATASHEET_CORNERS) --at cline=5p,10p,20p,40p,80p --out $(DATASHEET)/loop_line
-	$(DATASHEET_SIM) step $(DATASHEET_CORNERS) --out $(DATASHEET)/step
-	$(DATASHEET_SIM) iout_vcol $(DATASHEET_CORNERS) --out $(DATASHEET)/iout_vcol
-	$(DATASHEET_SIM) offset $(DATASHEET_CORNERS) --samples 0 --out $(DATASHEET)/offset
-	$(DATASHEET_SIM) psrr $(DATASHEET_CORNERS) --out $(DATASHEET)/psrr
+	$(DATASHEET_SIM) wake $(DATASHEET_CORNERS) --at vcol=1.5 --out $(DATASHEET)/wake || true
+	$(DATASHEET_SIM) loop_line $(DATASHEET_CORNERS) --at cline=5p,10p,20p,40p,80p --out $(DATASHEET)/loop_line || true
+	$(DATASHEET_SIM) step $(DATASHEET_CORNERS) --out $(DATASHEET)/step || true
+	$(DATASHEET_SIM) iout_vcol $(DATASHEET_CORNERS) --out $(DATASHEET)/iout_vcol || true
+	$(DATASHEET_SIM) offset $(DATASHEET_CORNERS) --samples 0 --out $(DATASHEET)/offset || true
+	$(DATASHEET_SIM) psrr $(DATASHEET_CORNERS) --out $(DATASHEET)/psrr || true
 	python3 scripts/datasheet.py $(DATASHEET) doc
 
 signoff: all

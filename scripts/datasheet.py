@@ -15,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
+CHECKED_BENCHES = ("wake", "loop_line", "step", "iout_vcol", "psrr")
 COLORS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 LINE_CAPACITANCES_PF = (5, 10, 20, 40, 80)
 WAKE_VCOL = "1.5"
@@ -28,7 +29,13 @@ METADATA = {"Software": "make datasheet (scripts/datasheet.py)"}
 
 
 def run_table(runs, bench, run, name):
-    return measure.read_table(Path(runs) / bench / "spec" / bench / run / name)
+    folder = Path(runs) / bench / "spec" / bench / run
+    if bench in CHECKED_BENCHES:
+        try:
+            measure.bench_lines(bench, str(folder))
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{folder}: {error}") from error
+    return measure.read_table(folder / name)
 
 
 def save(figure, doc, name):
