@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl seq flow layout layout-png wake startup-slow crossings opinfo signoff unit test clean
+.PHONY: all netlists rtl seq flow layout layout-png wake startup-slow crossings opinfo datasheet signoff unit test clean
 
 all: netlists rtl seq layout
 
@@ -73,6 +73,27 @@ crossings: all
 	        --out build/crossings/$$bench || status=1; done; \
 	signoff sim signoff/crossings/menbias_crossings.toml wake --corner $(CROSSINGS) --at vcol=1.5 -j 4 \
 	    --out build/crossings/wake || status=1; exit $$status
+
+# datasheet plots in doc/ from fresh runs
+# the supply current against frame gap comes from the real-number model with the parameters of its tt run
+# signoff sim also exits 1 when a row misses at a corner, as iq does at ff_hot, so its status is not
+# taken here. scripts/datasheet.py measures every run again and stops on any that it cannot read.
+DATASHEET := build/datasheet
+DATASHEET_SIM := signoff sim signoff/menbias.toml
+DATASHEET_CORNERS := --corner tt,ss_cold,ff_hot -j 3
+
+datasheet: all layout-png
+	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib
+	rm -rf $(addprefix $(DATASHEET)/,model sleep.dat wake loop_line step iout_vcol offset psrr)
+	$(DATASHEET_SIM) model $(DATASHEET_CORNERS) --out $(DATASHEET)/model || true
+	python3 model/sleep_curve.py $(DATASHEET)/model/spec/model/tt/model_parameters.txt $(DATASHEET)/sleep.dat
+	$(DATASHEET_SIM) wake $(DATASHEET_CORNERS) --at vcol=1.5 --out $(DATASHEET)/wake || true
+	$(DATASHEET_SIM) loop_line $(DATASHEET_CORNERS) --at cline=5p,10p,20p,40p,80p --out $(DATASHEET)/loop_line || true
+	$(DATASHEET_SIM) step $(DATASHEET_CORNERS) --out $(DATASHEET)/step || true
+	$(DATASHEET_SIM) iout_vcol $(DATASHEET_CORNERS) --out $(DATASHEET)/iout_vcol || true
+	$(DATASHEET_SIM) offset $(DATASHEET_CORNERS) --samples 0 --out $(DATASHEET)/offset || true
+	$(DATASHEET_SIM) psrr $(DATASHEET_CORNERS) --out $(DATASHEET)/psrr || true
+	python3 scripts/datasheet.py $(DATASHEET) doc
 
 signoff: all
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
