@@ -53,14 +53,14 @@ changes, crossings and under mismatch.
      - serious
      - The sequencer drives ``stup_rel``, low in reset, and the switches form
        arm = en and not pd and not stup_rel on VDDA.
-     - ``benches/pd.sp`` holds the co-simulated sequencer in reset and drives its outputs through
-       kit buffers on VDDD, with ``en`` low and then high. Row ``ipd``.
+     - ``benches/pd.sp`` holds the routed sequencer's cells in reset with ``pd`` high and ``en``
+       low and then high. Row ``ipd``.
    * - R5
      - The power-down current left out VDDD, where clocked flops draw microamps.
      - serious
      - ``ipd`` counts VDDA and VDDD, ``pd`` gates the clock ahead of the flops, 14 flops or fewer.
-     - ``benches/pd.sp`` measures both supplies with the clock at 10 MHz. The routed sequencer's
-       cells are not in the bench yet, so its share stands as a pending item.
+     - ``benches/pd.sp`` measures both supplies with the clock at 10 MHz and the routed sequencer
+       as the kit's cells from the flow's netlist. Row ``ipd``.
    * - R6
      - A 1.62 V control on an inverter at 1.98 V leaks microamps at ff_hot.
      - serious
@@ -83,7 +83,9 @@ changes, crossings and under mismatch.
      - The sequencer is reset by ``pd`` or not ``en`` at once and released through a synchroniser.
      - ``rtl/menbias_seq.sv`` has the asynchronous reset. ``benches/modes.sp`` takes ``en`` low
        for 20, 50, 90 and 150 ns after ``ready`` on transistors (rows ``modes_ready_invalid`` and
-       ``modes_recovery``). The Icarus bench around the model is not built yet.
+       ``modes_recovery``). The Icarus bench around the model takes ``en`` and ``pd`` through the
+       same pulses across and between clock edges, before and after ``ready`` (row
+       ``seq_bench``).
    * - R9
      - The stock flow reads only the typical Liberty, so the slack would be typical with no derate.
      - serious
@@ -113,8 +115,9 @@ changes, crossings and under mismatch.
      - The clock is gated by one plain AND of ``clk`` and not ``pd`` at the pin (``and2b``),
        which holds every node behind it still.
      - ``benches/pd.sp`` puts the kit's ``sky130_fd_sc_hd__and2b_1`` at the clock pin with the clock
-       running, so its VDDD current is in ``ipd``. Keeping the flow from buffering ahead of the gate
-       belongs to the flow script, which is not built yet.
+       running, so its VDDD current is in ``ipd``. ``flow/pre_place.tcl`` keeps ``clk`` and ``pd``
+       untouched, and ``flow/final.tcl`` fails the flow unless ``clk`` and ``pd`` reach the gate
+       with no cell ahead of it.
    * - R13
      - Start-up relaxes: ``det`` and ``ref_ok`` toggle 7 to 9 times before release, because the
        detector sees the injected current, and the sequencer released a core that did not hold.

@@ -189,3 +189,29 @@ when VDDA falls faster than a gate-held copy of it (about 1 V/us), and the worst
 at ss_cold. Its first sizing (1/0.5 and 8/0.5 um) was faster but had 15.5 mV sigma of offset and
 one sample with 2.4 mV of static margin against a false trip, so it uses 4 and 16 um2 devices at
 L 4 um (6 mV sigma, at least 54 mV of margin over 30 samples at ss_cold and ff_cold_low).
+
+Flow buffers around the sequencer's named cells
+-----------------------------------------------
+
+The first flow run, with only ``clk`` and ``pd`` kept untouched, removed both ``buf_2`` output
+drivers and placed port buffers on both sides of ``ready_gate``, so ``ready`` no longer fell one gate
+after ``ref_ok``. Its inputs also carried a 20 ns input delay against a 20 ns max delay into the
+registers, which read -0.65 ns and made the flow add 12 repair buffers. ``flow/pre_place.tcl`` now
+keeps the nets of ``clk``, ``pd``, ``ref_ok`` and the three outputs, ``flow/final.tcl`` checks on
+the final database that the gate and the drivers sit on their ports, and the asynchronous inputs
+take no input delay, only the max delay into register and reset pins.
+
+Trapezoidal chatter in the column sweep
+---------------------------------------
+
+With ngspice's default trapezoidal integration, the outputs in ``benches/iout_vcol.sp`` flipped
+between two values on every time step at a 0.3 V column (10.68 and 10.83 uA at tt). The deck uses
+Gear integration, which gives a steady 10.756 uA.
+
+Mode-change bench split with .if
+--------------------------------
+
+The mode changes were split into two runs of about 26 us with ``.if`` on a deck parameter, which
+stopped ngspice before the transient with "Cannot compute substitute" on the kit's own parameters.
+Each part's pattern is now a source whose levels are scaled by the part number, in series with the
+other part's, so both parts run the same netlist.
