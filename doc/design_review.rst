@@ -83,7 +83,9 @@ changes, crossings and under mismatch.
      - The sequencer is reset by ``pd`` or not ``en`` at once and released through a synchroniser.
      - ``rtl/menbias_seq.sv`` has the asynchronous reset. ``benches/modes.sp`` takes ``en`` low
        for 20, 50, 90 and 150 ns after ``ready`` on transistors (rows ``modes_ready_invalid`` and
-       ``modes_recovery``). The Icarus bench around the model is not built yet.
+       ``modes_recovery``). ``benches/seq_tb.sv`` runs the RTL inside the model in Icarus (row
+       ``seq_bench``) with ``en`` low and ``pd`` high for the same widths at four placements
+       against the clock edges, before ``ref_ok``, while counting and after ``ready``.
    * - R9
      - The stock flow reads only the typical Liberty, so the slack would be typical with no derate.
      - serious
