@@ -67,7 +67,19 @@ takes it only after three samples in a row are high, then sets `stup_rel` and `b
 clock edge. This disarms the injector and enables the buffer. `ready` rises `count` cycles after
 that edge.
 
-SEQUENCE
+| Step | Time | Source |
+|---|---|---|
+| `en` to `ref_ok` | 0.20 to 0.43 us | bank bench, schematic, ff_hot to ss_cold |
+| `ref_ok` to `stup_rel` and `buf_en` | 4 to 5 clock edges | `rtl/menbias_seq.sv`, wake bench |
+| `buf_en` to the line within 2 mV of vref | 0.61 to 1.04 us | wake bench, extracted buffer |
+| `buf_en` to `ready` | `count` clock cycles | `rtl/menbias_seq.sv`, sequencer bench |
+| `en` to `ready` at count 16 | 2.17 to 2.57 us | wake bench, four clock phases |
+
+The count sets how long `ready` waits after the buffer is enabled. At the datasheet count of 16,
+`ready` rises at least 0.56 us after every output has settled (ss_cold). `ready` moves by exactly
+one period per count, so the margin at another count follows from that figure: counts down to 11
+keep `ready` after settling at every corner, and counts above 20 take `en` to `ready` past 3 us at
+ss_cold. A count of 0 behaves as 1.
 
 `en` low or `pd` high resets the sequencer at once and returns every control to its power-down
 state. If `ref_ok` falls, `ready` falls with it through a single gate, and the sequencer clears
