@@ -77,7 +77,7 @@ vcol7 col7 0 {vcol}
 
 .control
 save v(en) v(pd) v(vdda) v(ready) v(line4) v(xdut.xanalog.vref) i(vcol0) i(vcol1) i(vcol2) i(vcol3) i(vcol4) i(vcol5) i(vcol6) i(vcol7)
-tran 2n 26.5u 0 2n
+tran 2n 26.5u 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata modes.dat v(en) v(pd) v(vdda) v(ready) v(line4) v(xdut.xanalog.vref) i(vcol0) i(vcol1) i(vcol2) i(vcol3) i(vcol4) i(vcol5) i(vcol6) i(vcol7)

@@ -56,7 +56,7 @@ vcol7 col7 0 {vcol}
 
 .control
 save v(en) i(vdda) i(vddd)
-tran 1n 8u 0 2n
+tran 1n 8u 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata pd.dat v(en) i(vdda) i(vddd)

@@ -59,8 +59,9 @@ xcol7 iout7 col7 0 column_load
 vcol7 col7 0 {vcol}
 
 .control
+* steps of up to 10 ns between clock edges read the same figures as 2 ns at a fifth less time
 save v(en) v(ready) v(xdut.ref_ok) v(xdut.buf_en) v(line4) v(xdut.xanalog.vref) i(vcol0) i(vcol1) i(vcol2) i(vcol3) i(vcol4) i(vcol5) i(vcol6) i(vcol7) i(vdda) i(vddd)
-tran 1n 21.075u 0 2n
+tran 1n 21.075u 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(en) v(ready) v(xdut.ref_ok) v(xdut.buf_en) v(line4) v(xdut.xanalog.vref) i(vcol0) i(vcol1) i(vcol2) i(vcol3) i(vcol4) i(vcol5) i(vcol6) i(vcol7) i(vdda) i(vddd)

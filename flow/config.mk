@@ -23,3 +23,8 @@ export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.6
 
 export PRE_GLOBAL_PLACE_TCL = $(MENBIAS_FLOW)/pre_place.tcl
+
+# The benches simulate these cells as transistors. Inputs change only between wakes, so they take
+# no port buffers, and one-x clock buffers drive the 14 flops well within the period.
+export DONT_BUFFER_PORTS = 1
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_1

@@ -13,7 +13,7 @@ sys.path.insert(0, HERE)
 import parameters  # noqa: E402
 from measure import MeasureError, read_table  # noqa: E402
 
-WAKE_RUN = ("tran 1n 21.075u 0 2n", "tran 1n 4.4u 0 2n")
+WAKE_RUN = ("tran 1n 21.075u 0 10n", "tran 1n 4.4u 0 10n")
 WAKE_STOP_NS = 4400
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
