@@ -215,3 +215,14 @@ The mode changes were split into two runs of about 26 us with ``.if`` on a deck 
 stopped ngspice before the transient with "Cannot compute substitute" on the kit's own parameters.
 Each part's pattern is now a source whose levels are scaled by the part number, in series with the
 other part's, so both parts run the same netlist.
+
+CI time after the routed sequencer
+----------------------------------
+
+With the routed sequencer in every bench, the whole CI run took 37.9 minutes on 8 cores against
+25.5 before (239 CPU-minutes). The flow had built a clock tree of three sky130_fd_sc_hd__clkbuf_8
+cells and put seven delay buffers on the input ports. On a 1.5 us piece of the wake bench at tt the
+tree alone raised ngspice's transient iterations from 7193 to 9510, and the larger cells raised
+the cost of each. The flow now builds its tree from clkbuf_1 and buffers no port (slack 0.23 ns, no
+violation), and the benches with logic take steps of up to 10 ns between clock edges, which read
+the same wake figures as 2 ns steps (1.5254 against 1.5255 us at tt) in a fifth less time.
