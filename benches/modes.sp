@@ -15,29 +15,29 @@ vddd vddd 0 {vddd}
 vclk clk_drive 0 pulse(0 {vddd} 20n 1n 1n 49n 100n)
 rclk clk_drive clk 1k
 
-* The mode changes run in two parts of about 26 us, so that the halves can run side by side.
+* The mode changes run in two parts of 24.5 us, so that the halves can run side by side.
 * Each part's pattern is a source scaled by 1 in its own part and by 0 in the other, in series
 * with the other part's.
 
 * part 1: en low for 20 ns and 90 ns between clock edges, 50 ns and 150 ns across one, then for
 * 1 us, and pd high for 200 ns 0.8 us into the wake that follows
 ven1 en_first 0 pwl(0 0 0.2u 0 0.201u {vddd*(2-part)}
-+ 4.03u {vddd*(2-part)} 4.031u 0 4.05u 0 4.051u {vddd*(2-part)}
-+ 8.0u {vddd*(2-part)} 8.001u 0 8.05u 0 8.051u {vddd*(2-part)}
-+ 12.025u {vddd*(2-part)} 12.026u 0 12.115u 0 12.116u {vddd*(2-part)}
-+ 16.05u {vddd*(2-part)} 16.051u 0 16.2u 0 16.201u {vddd*(2-part)}
-+ 20u {vddd*(2-part)} 20.001u 0 21u 0 21.001u {vddd*(2-part)})
-vpd1 pd_first 0 pwl(0 0 21.8u 0 21.801u {vddd*(2-part)} 22u {vddd*(2-part)} 22.001u 0)
++ 3.53u {vddd*(2-part)} 3.531u 0 3.55u 0 3.551u {vddd*(2-part)}
++ 7.0u {vddd*(2-part)} 7.001u 0 7.05u 0 7.051u {vddd*(2-part)}
++ 10.525u {vddd*(2-part)} 10.526u 0 10.615u 0 10.616u {vddd*(2-part)}
++ 14.05u {vddd*(2-part)} 14.051u 0 14.2u 0 14.201u {vddd*(2-part)}
++ 17.5u {vddd*(2-part)} 17.501u 0 18.5u 0 18.501u {vddd*(2-part)})
+vpd1 pd_first 0 pwl(0 0 19.3u 0 19.301u {vddd*(2-part)} 19.5u {vddd*(2-part)} 19.501u 0)
 
 * part 2: en low for 1 us, pd high for 2 us 0.8 us into the wake that follows, then VDDA to 0 V,
 * 1.0 V and 1.4 V for 1 us with 100 ns edges
 ven2 en_drive en_first pwl(0 0 0.2u 0 0.201u {vddd*(part-1)}
-+ 4u {vddd*(part-1)} 4.001u 0 5u 0 5.001u {vddd*(part-1)})
-vpd2 pd_drive pd_first pwl(0 0 5.8u 0 5.801u {vddd*(part-1)} 7.8u {vddd*(part-1)} 7.801u 0)
++ 3.5u {vddd*(part-1)} 3.501u 0 4.5u 0 4.501u {vddd*(part-1)})
+vpd2 pd_drive pd_first pwl(0 0 5.3u 0 5.301u {vddd*(part-1)} 7.3u {vddd*(part-1)} 7.301u 0)
 vdda supply 0 {vdd}
-vdip vdda supply pwl(0 0 11.5u 0 11.6u {-vdd*(part-1)} 12.6u {-vdd*(part-1)} 12.7u 0
-+ 16.5u 0 16.6u {(1.0-vdd)*(part-1)} 17.6u {(1.0-vdd)*(part-1)} 17.7u 0
-+ 21.5u 0 21.6u {(1.4-vdd)*(part-1)} 22.6u {(1.4-vdd)*(part-1)} 22.7u 0)
+vdip vdda supply pwl(0 0 10.6u 0 10.7u {-vdd*(part-1)} 11.7u {-vdd*(part-1)} 11.8u 0
++ 15.3u 0 15.4u {(1.0-vdd)*(part-1)} 16.4u {(1.0-vdd)*(part-1)} 16.5u 0
++ 20u 0 20.1u {(1.4-vdd)*(part-1)} 21.1u {(1.4-vdd)*(part-1)} 21.2u 0)
 
 ren en_drive en 1k
 rpd pd_drive pd 1k
@@ -77,7 +77,7 @@ vcol7 col7 0 {vcol}
 
 .control
 save v(en) v(pd) v(vdda) v(ready) v(line4) v(xdut.xanalog.vref) i(vcol0) i(vcol1) i(vcol2) i(vcol3) i(vcol4) i(vcol5) i(vcol6) i(vcol7)
-tran 2n 26.5u 0 10n
+tran 2n 24.5u 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata modes.dat v(en) v(pd) v(vdda) v(ready) v(line4) v(xdut.xanalog.vref) i(vcol0) i(vcol1) i(vcol2) i(vcol3) i(vcol4) i(vcol5) i(vcol6) i(vcol7)

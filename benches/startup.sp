@@ -12,21 +12,21 @@ startup: reference start-up from a 1 us VDDA ramp and a slow one with en high, f
 * VDDD up throughout, VDDA ramps in 1 us, drops, ramps again over `ramp`
 * CI runs the 20 us ramp, since each us with the clock running costs about 15 s of ngspice at
 * ff_hot; make startup-slow runs the 100 us ramp
-vdda vdda 0 pwl(0 0 1u 0 2u {vdd} 8u {vdd} 8.1u 0 10u 0 {1e-5 + ramp} {vdd})
+vdda vdda 0 pwl(0 0 1u 0 2u {vdd} 6u {vdd} 6.1u 0 7u 0 {7e-6 + ramp} {vdd})
 vddd vddd 0 {vddd}
 
-* en high from the start, low for 3 us, then low for 50 ns
+* en high from the start, low for 1.5 us, then low for 50 ns
 vclk clk_drive 0 pulse(0 {vddd} 20n 1n 1n 49n 100n)
 rclk clk_drive clk 1k
 vpd pd_drive 0 0
 rpd pd_drive pd 1k
-ven en_drive 0 pwl(0 {vddd} {1.4e-5 + ramp} {vddd} {1.4001e-5 + ramp} 0 {1.7e-5 + ramp} 0
-+ {1.7001e-5 + ramp} {vddd} {2.1e-5 + ramp} {vddd} {2.1001e-5 + ramp} 0 {2.105e-5 + ramp} 0
-+ {2.1051e-5 + ramp} {vddd})
+ven en_drive 0 pwl(0 {vddd} {1.1e-5 + ramp} {vddd} {1.1001e-5 + ramp} 0 {1.25e-5 + ramp} 0
++ {1.2501e-5 + ramp} {vddd} {1.65e-5 + ramp} {vddd} {1.6501e-5 + ramp} 0 {1.655e-5 + ramp} 0
++ {1.6551e-5 + ramp} {vddd})
 ren en_drive en 1k
 
 * stop time as a node, so that the control block can read it
-vstop stop 0 {2.5e-5 + ramp}
+vstop stop 0 {2.05e-5 + ramp}
 
 * count = 16, the datasheet count
 rcount0 count0 0 1k

@@ -16,11 +16,11 @@ vddd vddd 0 {vddd}
 * pins, through 1 kohm with 1 ns edges
 vclk clk_drive 0 pulse(0 {vddd} 20n 1n 1n 49n 100n)
 rclk clk_drive clk 1k
-* en high for 4 us at 0, 25, 50 and 75 ns past a clock phase, low for 1.5 us between wakes
-ven en_drive 0 pwl(0 0 0.5u 0 0.501u {vddd} 4.5u {vddd} 4.501u 0
-+ 6.025u 0 6.026u {vddd} 10.025u {vddd} 10.026u 0
-+ 11.55u 0 11.551u {vddd} 15.55u {vddd} 15.551u 0
-+ 17.075u 0 17.076u {vddd})
+* en high for 3.5 us at 0, 25, 50 and 75 ns past a clock phase, low for 1 us between wakes
+ven en_drive 0 pwl(0 0 0.5u 0 0.501u {vddd} 4u {vddd} 4.001u 0
++ 5.025u 0 5.026u {vddd} 8.525u {vddd} 8.526u 0
++ 9.55u 0 9.551u {vddd} 13.05u {vddd} 13.051u 0
++ 14.075u 0 14.076u {vddd})
 ren en_drive en 1k
 vpd pd_drive 0 0
 rpd pd_drive pd 1k
@@ -61,7 +61,7 @@ vcol7 col7 0 {vcol}
 .control
 * steps of up to 10 ns between clock edges read the same figures as 2 ns at a fifth less time
 save v(en) v(ready) v(xdut.ref_ok) v(xdut.buf_en) v(line4) v(xdut.xanalog.vref) i(vcol0) i(vcol1) i(vcol2) i(vcol3) i(vcol4) i(vcol5) i(vcol6) i(vcol7) i(vdda) i(vddd)
-tran 1n 21.075u 0 10n
+tran 1n 17.575u 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(en) v(ready) v(xdut.ref_ok) v(xdut.buf_en) v(line4) v(xdut.xanalog.vref) i(vcol0) i(vcol1) i(vcol2) i(vcol3) i(vcol4) i(vcol5) i(vcol6) i(vcol7) i(vdda) i(vddd)

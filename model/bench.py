@@ -13,8 +13,8 @@ sys.path.insert(0, HERE)
 import parameters  # noqa: E402
 from measure import MeasureError, read_table  # noqa: E402
 
-WAKE_RUN = ("tran 1n 21.075u 0 10n", "tran 1n 4.4u 0 10n")
-WAKE_STOP_NS = 4400
+WAKE_RUN = ("tran 1n 17.575u 0 10n", "tran 1n 3.9u 0 10n")
+WAKE_STOP_NS = 3900
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue

@@ -4,7 +4,7 @@ module wake_tb;
 
     parameter real VDDA_V = 1.8;
     parameter real VDDD_V = 1.8;
-    parameter real STOP_NS = 4400.0;
+    parameter real STOP_NS = 3900.0;
 
     logic clk = 1'b0;
     logic en = 1'b0;
