@@ -56,23 +56,24 @@ devices' gm well above the pair's, which damps the loop through Cc without degen
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/menbias.toml` on commit 1ce66de (the
-CI run of that commit). The buffer is simulated from its extracted layout in every bench, and the
-reference, mirror bank, switches and sequencer cells from their schematic netlists. signoff labels
-each row by its least-drawn block, so its table reads "on the schematic" for every row. Each figure
-is the worst over tt, ss_cold and ff_hot and both column voltages where the row names them. The
-drawn buffer alone (`signoff run signoff/menbias_buffer.toml`, same run) reads SIGNOFF PASS, with
-its loaded phase margin after extraction from 74.4 to 77.8 degrees. Rows not built yet stand in
-`signoff/pending`.
+The figures below come from the CI run of commit 971d344, one whole `signoff run` of each
+configuration, which ends SIGNOFF PASS for both. The buffer is simulated from its extracted layout
+in every bench, the reference, mirror bank and switches from their schematic netlists, and the
+sequencer from the flow's routed netlist as the kit's transistor cells. signoff labels each row by
+its least-drawn block, so its table reads "on the schematic" for every row of
+`signoff/menbias.toml`. Each figure is the worst over tt, ss_cold and ff_hot and both column
+voltages where the row names them. The drawn buffer alone (`signoff/menbias_buffer.toml`) reads
+its loaded phase margin after extraction from 74.4 to 77.8 degrees. The datasheet,
+`doc/datasheet.md`, has the typical values, the plots and the figures that no row judges.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| wake (us) | at most 3 | 2.00 | ss_cold, vcol 0.5 V |
+| wake (us) | at most 3 | 2.00 | ss_cold |
 | function: ready after every output settled (us of margin) | at least 0 | 0.56 | ss_cold |
 | en to ready at count 16, worst of four clock phases (us) | at most 3 | 2.57 | ss_cold |
 | ref_ok and buf_en rising edges in one wake | at most 1 | 1 | every corner |
-| line excursion after its first approach (% of vref) | at most 2 | 0.12 | ff_hot |
-| iq (uA) | at most 200 | 154.6 | tt |
+| line excursion after its first approach (% of vref) | at most 2 | 0.11 | ff_hot |
+| iq (uA) | at most 200 | 154.9 | tt |
 | pm_loaded (deg) | at least 50 | 69.1 | ff_hot |
 | pm_unloaded (deg) | at least 40 | 78.0 | ff_hot |
 | step settling (us) | at most 1 | 0.23 | ss_cold |
@@ -80,19 +81,24 @@ its loaded phase margin after extraction from 74.4 to 77.8 degrees. Rows not bui
 | iout (uA) | 5 to 17 | 8.40 to 14.44 | ss_cold, ff_hot |
 | iout_mismatch sigma (%) | at most 1.5 | 0.54 | tt, 30 samples |
 | offset sigma, line against vref (mV) | at most 3 | 1.75 | tt, 30 samples |
-| ipd (uA) | at most 0.5 | 0.059 | ff_hot, VDDD 1.98 V |
+| ipd (uA) | at most 0.5 | 0.060 | ff_hot, VDDD 1.98 V |
 | startup, 1 us and 20 us VDDA ramps (us) | at most 3 | 1.52 | ss_cold |
-| ready high with an output out of band, per mode change (ns) | at most 100 | 57.7 | ss_cold, VDDA sag to 1.4 V |
+| ready high with an output out of band, per mode change (ns) | at most 100 | 55.4 | ss_cold, VDDA sag to 1.4 V |
 | recovery after a mode change (us) | at most 3 | 2.52 | ss_cold |
 | line against vref (mV) | at most 2 | 1.20 | ff_hot |
 | line voltage at tt (V) | 0.98 to 1.02 | 0.995 | tt |
 | follower error, 0.8 to 1.25 V at tt (mV) | at most 2 | 0.49 | tt |
 | follower error, vref plus and minus 75 mV (mV) | at most 2 | 1.25 | ff_hot |
+| model_agree: model wake against the transistors (%) | at most 15 | 7.1 | tt |
+| seq_bench: sequencer bench failures | at most 0 | 0 | Icarus |
+| seq_slack: worst setup and hold slack, slow and fast (ns) | at least 0 | 0.23 | hold |
+| seq_violations: routing, antenna and unrouted nets | at most 0 | 0 | routed sequencer |
 
-The wake stretch row (1.5 us) is missed at ss_cold and gates nothing. The power-down current counts
-the sequencer as the kit's cells synthesised from the RTL, with the clock running into the gate at
-the pin. The crossings of the specification's ranges are recorded in `doc/crossings.rst`, and the
-drawn buffer is shown in `doc/menbias_buffer_layout.png`.
+The wake stretch row (1.5 us) is missed at ss_cold and gates nothing; the step stretch row (0.5 us)
+is met. Four planted faults are caught: `cc_inverting_midpoint` (pm_loaded), `sink_mirror_half_copy`
+(iout), `ready_count_short` (seq_bench) and the layout fault `cc_plates_swapped` (LVS of the drawn
+buffer). The crossings of the specification's ranges are recorded in `doc/crossings.rst`.
+`signoff/pending` lists nothing.
 
 ## Use
 

@@ -56,7 +56,43 @@ rises at the midpoint current over Cc (2.3 to 5.1 V/us over the corners).
 | Line load, four 50 ohm sections | | 20 | | pF |
 | count, datasheet setting | | 16 | | cycles |
 
-ELECTRICAL
+## Electrical characteristics
+
+Minimum and maximum are over tt, ss_cold and ff_hot (and column voltages of 0.5 and 1.5 V where
+the bench runs both), and typical is tt. "Schematic" marks a figure from the whole-macro or block
+benches, in which the buffer is its extracted layout and the other analog blocks are schematics;
+"extracted" marks the buffer's own configuration; "model" marks the real-number model.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Bench, source |
+|---|---|---|---|---|---|---|
+| Output current, each | columns at 0.5 and 1.5 V | 8.40 | 10.83 | 14.44 | uA | bank, schematic |
+| Output mismatch, one output against the mean of eight | sigma of 30 samples, tt | | 0.54 | | % | bank, schematic |
+| Line voltage | settled | 0.834 | 0.995 | 1.205 | V | wake, schematic |
+| Line against vref | settled | 0.27 | 0.44 | 1.20 | mV | wake, schematic |
+| Follower error | vref plus and minus 75 mV | 0.29 | 0.46 | 1.25 | mV | follow, schematic |
+| Buffer offset, line against vref | sigma of 30 samples, tt | | 1.75 | | mV | offset, schematic |
+| Wake-up time | `en` to every current within 1% and the line within 2 mV, four clock phases | 1.23 | 1.53 to 1.60 | 2.00 | us | wake, schematic |
+| `en` to `ready` | count 16, four clock phases | 2.22 | 2.32 to 2.40 | 2.57 | us | wake, schematic |
+| `ready` after the last output settles | count 16 | 0.56 | 0.80 | 0.99 | us | wake, schematic |
+| Reference start-up | VDDA ramps of 1 and 20 us, `en` after 1.5 us low and after 50 ns low | 0 | | 1.52 | us | startup, schematic |
+| Quiescent supply current, VDDA and VDDD | outputs excluded | 117 | 155 | 210 | uA | wake, schematic |
+| Power-down supply current, VDDA and VDDD | ff_hot, 1.98 V, outputs at 1.5 V, clock running | | | 0.060 | uA | pd, schematic |
+| Phase margin, 20 pF line | | 69.1 | 75.4 | 81.4 | deg | loop, schematic |
+| Phase margin, buffer alone with the line | | 74.4 | 75.8 | 77.8 | deg | buffer loop, extracted |
+| Phase margin, no line | | 78.0 | 82.0 | 86.0 | deg | loop, schematic |
+| Step settling to 1 mV | 0.9 to 1.1 V and back | 0.098 | 0.11 to 0.16 | 0.23 | us | step, schematic |
+| Closed-loop overshoot | 10 mV step, with and without the line | 0 | 4.3 | 7.5 | % | ring, schematic |
+| Line noise at the far end | 1 kHz to 10 MHz, from .noise | 0.56 | 0.61 | 0.66 | mV rms | offset, schematic |
+| Supply rejection, VDDA to line | 1 kHz | 21.6 | 22.0 | 22.0 | dB | psrr, schematic |
+| `ready` high with an output out of band | each mode change | 0 | | 55.4 | ns | modes, schematic |
+| Recovery after a mode change | to every output valid and `ready` high | 1.92 | | 2.52 | us | modes, schematic |
+| VDDA monitor trip, release | VDDA falling slowly, rising slowly | 1.51, 1.54 | 1.52, 1.55 | 1.53, 1.57 | V | monitor, schematic |
+| Model wake-up time against the transistors | same corner, one wake | 3.7 | 7.1 | 7.1 | % | model, model and schematic |
+
+The table comes from the CI run of commit 971d344, except the noise, the supply rejection and
+the monitor levels, which come from `make datasheet` on the same design (the offset and psrr decks,
+and the monitor deck inside the model bench), and the buffer alone, which is its own configuration
+in the same CI run. The quiescent current is specified at typical only (at most 200 uA).
 
 ## Sequence
 
@@ -70,10 +106,10 @@ that edge.
 | Step | Time | Source |
 |---|---|---|
 | `en` to `ref_ok` | 0.20 to 0.43 us | bank bench, schematic, ff_hot to ss_cold |
-| `ref_ok` to `stup_rel` and `buf_en` | 4 to 5 clock edges | `rtl/menbias_seq.sv`, wake bench |
+| `ref_ok` to `stup_rel` and `buf_en` | the fifth clock edge after `ref_ok` rises | `rtl/menbias_seq.sv`, sequencer bench |
 | `buf_en` to the line within 2 mV of vref | 0.61 to 1.04 us | wake bench, extracted buffer |
 | `buf_en` to `ready` | `count` clock cycles | `rtl/menbias_seq.sv`, sequencer bench |
-| `en` to `ready` at count 16 | 2.17 to 2.57 us | wake bench, four clock phases |
+| `en` to `ready` at count 16 | 2.22 to 2.57 us | wake bench, four clock phases |
 
 The count sets how long `ready` waits after the buffer is enabled. At the datasheet count of 16,
 `ready` rises at least 0.56 us after every output has settled (ss_cold). `ready` moves by exactly
@@ -81,9 +117,16 @@ one period per count, so the margin at another count follows from that figure: c
 keep `ready` after settling at every corner, and counts above 20 take `en` to `ready` past 3 us at
 ss_cold. A count of 0 behaves as 1.
 
+![Wake-up at three corners](menbias_wake.png)
+
+During a wake the start-up injector drives the reference above its final current, so each output
+sinks up to 23 to 40 uA for about 0.2 us before it settles (the spike in the plot), and vref rises
+to about 1.6 V. A column that must not see this current must wait for `ready`.
+
 `en` low or `pd` high resets the sequencer at once and returns every control to its power-down
 state. If `ref_ok` falls, `ready` falls with it through a single gate, and the sequencer clears
-`stup_rel` and `buf_en` at the next synchronised sample and waits for `ref_ok` again. Every
+`stup_rel` and `buf_en` once its synchroniser has seen the low, a few clock edges later, and waits
+for `ref_ok` again. Every
 control moves once in a wake.
 
 ## Power-down
@@ -92,24 +135,116 @@ In power-down every control is low except `pd`. The reference and mirror are off
 pbias at VDDA and ncore, nbias, vcas and the line at VSS, so every wake starts from a line at 0 V.
 The clock is gated by a single sky130_fd_sc_hd__and2b_1 cell at the pin, so no flip-flop toggles.
 
-POWERDOWN
+The power-down current is 0.06 uA at ff_hot with VDDA and VDDD at 1.98 V, the outputs held at
+1.5 V and the clock running, and about 2 nA at tt (pd bench, both supplies counted, the routed
+sequencer as the kit's cells).
 
 ## Mode changes
 
-MODES
+Any mode change restarts the wake from the beginning. The cases below are run on transistors at
+every corner in the mode-change bench, after `ready` has risen:
+
+| Event | Behaviour |
+|---|---|
+| `en` low for 20, 50, 90 or 150 ns, across or between clock edges | the sequencer resets at once, the clamps act, and the next wake runs as from power-down |
+| `en` low for 1 us, `pd` high for 200 ns or 2 us during a wake | as above |
+| VDDA to 0 V, 1.0 V or 1.4 V for 1 us | `ref_ok` falls on the VDDA monitor or the falling-supply detector, `ready` falls with it, and the wake restarts when VDDA is back |
+
+`ready` stays high for at most 55.4 ns while an output is out of its band, and every output is
+valid with `ready` high again at most 2.52 us after the event ends (ss_cold). The VDDA monitor trips
+at 1.51 V and releases at 1.54 V at tt (1.50 to 1.53 V and 1.53 to 1.57 V over the corners, monitor
+bench). `ready` therefore falls when VDDA drops below 1.50 to 1.53 V, or falls faster than about
+1 V/us, and a wake needs VDDA above 1.53 to 1.57 V.
 
 ## Line accuracy, noise and supply rejection
 
-LINE
+The line follows vref, which is the reference current through a res_high_po resistor, so its level
+tracks the reference over the corners (0.83 V at ss_cold, 0.99 V at tt, 1.21 V at ff_hot). Against
+vref the settled line is within 1.2 mV at every corner, and the follower's error stays within
+1.25 mV over vref plus and minus 75 mV, which covers vref's spread under mismatch (20.5 mV sigma at
+tt). The buffer's offset is 1.75 mV sigma over 30 fixed-seed mismatch samples at tt.
+
+The line's noise at the far end, referred from .noise at the operating point, is 0.61 mV rms from
+1 kHz to 10 MHz at tt (0.56 mV at ss_cold, 0.66 mV at ff_hot), with 1.0 uV/rtHz at 1 kHz and
+0.33 uV/rtHz at 100 kHz, most of it from the vref node. The supply rejection from VDDA to the line
+is 22 dB from low frequency to about 100 kHz and 8 to 10 dB at 1 MHz. It is set by the reference,
+whose current moves by 6 to 10% per volt of VDDA, and the buffer follows vref. A readout that needs
+more rejection must keep VDDA quiet or filter the line.
+
+![Line noise density and supply rejection](menbias_noise_psrr.png)
+
+The buffer's loaded phase margin falls from 76 to 85 degrees at 5 pF to 55 to 69 degrees at 80 pF
+over the corners. A step of the input from 0.9 to 1.1 V and back settles to 1 mV within 0.23 us.
+The falling edge is slewed by the output sink (2.1 to 3.7 V/us over the corners).
+
+![Phase margin against line capacitance](menbias_pm_cline.png)
+
+![Step response](menbias_step.png)
+
+Each output sinks its current down to a column voltage of 0.3 V at tt and ss_cold within 1% of its
+value at 1.0 V, and down to 0.35 V at ff_hot.
+
+![Output current against column voltage](menbias_iout_vcol.png)
 
 ## Sleeping between frames
 
-SLEEP
+The curve below comes from the real-number model with the parameters of its tt run. Between two
+readouts the macro is put in power-down and woken 3 us before the next readout, so that `ready` is
+high when it starts. The wake then costs about 0.37 nC, while staying awake draws 155 uA, so the
+average current of a sleeping macro is the power-down current plus the wake's charge spread over
+the gap: 74 uA for a 5 us gap, 3.7 uA for 100 us and 0.039 uA for 10 ms. Sleeping saves current
+for every gap longer than the 3 us lead, so the shortest gap worth sleeping through is the wake
+time itself. On transistors the first 3 us of a wake draw 0.40 nC at tt (0.37 nC in the model).
+
+![Average supply current against frame gap](menbias_sleep.png)
 
 ## Sequencer implementation
 
-FLOW
+The sequencer (`rtl/menbias_seq.sv`, 14 flip-flops) goes through the stock OpenROAD flow on
+sky130_fd_sc_hd (`flow/run.sh`), timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+Liberty corners with a 5% derate on cell and net delays at 10 MHz. The clock gate is one
+sky130_fd_sc_hd__and2b_1 at the `clk` pin with no buffer ahead of it, and `ready` is one
+sky130_fd_sc_hd__and2_2 of the counter's flag and `ref_ok`. The clock tree behind the gate is
+three sky130_fd_sc_hd__clkbuf_1 cells. The routed netlist (92 cells, 27 of them taps) is what
+every transistor bench simulates.
+
+| Figure | Value |
+|---|---|
+| worst slack over setup and hold at both corners | 0.230 ns (hold) |
+| worst setup slack | 17.4 ns |
+| routing, antenna and unrouted-net violations | 0 |
+
+The sequencer's Icarus testbench (`benches/seq_tb.sv`) runs the RTL inside the real-number model.
+It starts every flip-flop unknown, applies the reset by `pd` and, in a second run, by `en`, and
+checks 3572 conditions: release on the fifth clock edge after `ref_ok`, `ready` exactly `count`
+cycles after `buf_en` for counts 0, 1, 16 and 63, `ready` low with `ref_ok`, restarts after `en`
+and `pd` pulses of 20 to 150 ns at four placements against the clock and three phases of the
+wake, and no gated clock edge in power-down. It reports no failure.
+
+## Layout
+
+The buffer core is drawn (`layout/menbias_buffer.tcl`, Magic's device generators): the input pair
+as common-centroid rows with dummies, the loads interdigitated, and the compensation capacitor as
+four MIM units beside the pair. It is 10,043 um2, clean in DRC and matched in LVS, and every bench
+simulates its extracted netlist. The reference, mirror bank and switches are not drawn yet.
+
+![Drawn buffer](menbias_buffer_layout.png)
 
 ## How the figures were made
 
-RUNS
+The electrical table and every figure in the text that a row judges come from one `signoff run
+signoff/menbias.toml` (CI) on the commit named under the table, at the corners tt (1.8 V, 27 C),
+ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). Every bench
+simulates the buffer from its extracted layout, and the reference, mirror bank and switches from
+their schematic netlists with junction areas and estimated wire loads; signoff labels such a row
+"on the schematic" by its least-drawn block. The sequencer is the routed netlist of the flow, as the
+kit's transistor cells. The buffer alone, in its own configuration (`signoff/menbias_buffer.toml`),
+is judged after extraction only.
+
+The plots, the phase margin against line capacitance, the column-voltage sweep, the noise and the
+supply rejection come from `make datasheet` on the same design, which runs the decks named in the
+Makefile at the three corners, the model bench at each corner and the sleep curve from the model.
+The model's figures are marked as such wherever they appear.
+
+The crossings of the specification's ranges that the three corners do not cover are recorded in
+`doc/crossings.rst`.
