@@ -10,6 +10,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 
+import icarus  # noqa: E402
 import parameters  # noqa: E402
 from measure import MeasureError, read_table  # noqa: E402
 
@@ -71,18 +72,9 @@ def simulate(name, text, folder, output):
 
 
 def run_model(parameter_values, folder, vdda, vddd):
-    source = os.path.join(folder, "model_parameters.sv")
-    with open(source, "w") as handle:
-        handle.write(parameters.defparams(parameter_values, "wake_tb.dut"))
-    binary = os.path.join(folder, "model_wake.vvp")
     table = os.path.join(folder, "model_wake.dat")
-    compile_line = ["iverilog", "-g2012", "-o", binary, f"-Pwake_tb.VDDA_V={vdda}", f"-Pwake_tb.VDDD_V={vddd}",
-                    f"-Pwake_tb.STOP_NS={WAKE_STOP_NS}", os.path.join(ROOT, "rtl", "menbias_seq.sv"),
-                    os.path.join(HERE, "menbias.sv"), os.path.join(HERE, "wake_tb.sv"), source]
-    for command in (compile_line, ["vvp", "-n", binary, f"+table={table}"]):
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-        if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
-            raise BenchError(f"{command[0]} failed: {(result.stdout + result.stderr).strip()[-400:]}")
+    icarus.run("wake_tb", parameter_values, folder, table,
+               [("VDDA_V", vdda), ("VDDD_V", vddd), ("STOP_NS", WAKE_STOP_NS)])
     return read_table(table)
 
 
@@ -136,6 +128,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, MeasureError, OSError, KeyError) as error:
+    except (BenchError, icarus.IcarusError, MeasureError, OSError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -9,8 +9,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 
-from measure import (MeasureError, column, crossings, final_value, loop_figures,  # noqa: E402
-                     one_wake, power_down_currents, rising_crossing, settle_time, wake_windows)
+from measure import (MeasureError, column, final_value, loop_figures, one_wake,  # noqa: E402
+                     power_down_currents, rising_crossing, settle_time, step_edges, wake_windows)
 
 OUTPUTS = 8
 FIRST_BAND = 0.1
@@ -30,7 +30,7 @@ NAMES = {
 }
 
 
-def logic_high(table):
+def logic_threshold(table):
     return 0.5 * float(np.max(column(table, "v(en)")))
 
 
@@ -51,12 +51,12 @@ def first_order(time, values, start):
 
 def bank_parameters(table):
     time = column(table, "time")
-    start = rising_crossing(time, column(table, "v(en)"), logic_high(table))
+    start = rising_crossing(time, column(table, "v(en)"), logic_threshold(table))
     vref = column(table, "v(vref)")
     current = -np.mean([column(table, f"i(vcol{index})") for index in range(OUTPUTS)], axis=0)
     ref_delay, ref_tau = first_order(time, vref, start)
     bank_delay, bank_tau = first_order(time, current, start)
-    detect = rising_crossing(time, column(table, "v(ref_ok)"), logic_high(table))
+    detect = rising_crossing(time, column(table, "v(ref_ok)"), logic_threshold(table))
     return {
         "VREF_V": final_value(time, vref),
         "REF_DELAY_NS": ref_delay,
@@ -86,21 +86,18 @@ def buffer_parameters(table):
     """Enable delay and slew rates of the line from the step bench."""
     time = column(table, "time")
     line = column(table, "v(line)")
-    source = column(table, "v(src)")
     enable = column(table, "v(buf_en)")
     start = rising_crossing(time, enable, 0.5 * float(np.max(enable)))
-    rising, falling = crossings(time, source, 0.5 * (float(np.max(source)) + float(np.min(source))))
-    if not rising or not falling or rising[0] > falling[-1]:
-        raise MeasureError("the step source needs a rising and then a falling edge")
+    source_rise, source_fall = step_edges(table)
 
     # wake of the buffer, from the clamped line to the source level
-    woken = (time >= start) & (time < rising[0])
+    woken = (time >= start) & (time < source_rise)
     level = final_value(time[woken], line[woken], STILL_WINDOW_S)
-    slew_up, first = edge_rate(time, line, start, rising[0], 0.0, level)
+    slew_up, first = edge_rate(time, line, start, source_rise, 0.0, level)
     delay = first - SLEW_LOW * level / slew_up - start
 
     # falling step, which the output sink limits
-    edge = falling[-1]
+    edge = source_fall
     high = final_value(time[time < edge], line[time < edge], STILL_WINDOW_S)
     low = final_value(time[time >= edge], line[time >= edge], STILL_WINDOW_S)
     slew_down, _ = edge_rate(time, line, edge, time[-1] + 1, high, low)
