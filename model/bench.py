@@ -12,7 +12,7 @@ sys.path.insert(0, HERE)
 
 import icarus  # noqa: E402
 import parameters  # noqa: E402
-from measure import MeasureError, read_table  # noqa: E402
+from waveforms import MeasureError, read_table  # noqa: E402
 
 WAKE_RUN = ("tran 1n 17.575u 0 10n", "tran 1n 3.9u 0 10n")
 WAKE_STOP_NS = 3900

@@ -9,8 +9,10 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 
-from measure import (MeasureError, column, final_value, loop_figures, one_wake,  # noqa: E402
-                     power_down_currents, rising_crossing, settle_time, step_edges, wake_windows)
+from bank_figures import power_down_currents  # noqa: E402
+from buffer_figures import loop_figures, step_edges  # noqa: E402
+from macro_figures import one_wake, wake_windows  # noqa: E402
+from waveforms import column, final_value, MeasureError, rising_crossing, settle_time  # noqa: E402
 
 OUTPUTS = 8
 FIRST_BAND = 0.1

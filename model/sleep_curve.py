@@ -13,7 +13,7 @@ sys.path.insert(0, HERE)
 
 import icarus  # noqa: E402
 import parameters  # noqa: E402
-from measure import MeasureError, read_table  # noqa: E402
+from waveforms import MeasureError, read_table  # noqa: E402
 
 
 def main(argv):

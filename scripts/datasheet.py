@@ -12,7 +12,11 @@ from matplotlib.ticker import NullFormatter  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import bank_figures  # noqa: E402
+import buffer_figures  # noqa: E402
+import macro_figures  # noqa: E402
 import measure  # noqa: E402
+import waveforms  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 CHECKED_BENCHES = ("wake", "loop_line", "step", "iout_vcol", "psrr")
@@ -33,9 +37,9 @@ def run_table(runs, bench, run, name):
     if bench in CHECKED_BENCHES:
         try:
             measure.bench_lines(bench, str(folder))
-        except measure.MeasureError as error:
-            raise measure.MeasureError(f"{folder}: {error}") from error
-    return measure.read_table(folder / name)
+        except waveforms.MeasureError as error:
+            raise waveforms.MeasureError(f"{folder}: {error}") from error
+    return waveforms.read_table(folder / name)
 
 
 def save(figure, doc, name):
@@ -61,13 +65,13 @@ def plot_wake(runs, doc):
     figure, (line_axis, current_axis) = plt.subplots(2, 1, sharex=True, figsize=SIZE_IN)
     for corner in CORNERS:
         table = run_table(runs, "wake", f"{corner}_vcol_{WAKE_VCOL}", "wake.dat")
-        enable, end = measure.wake_windows(table)[0]
-        figures = measure.one_wake(table, enable, end)
-        time = measure.column(table, "time")
+        enable, end = macro_figures.wake_windows(table)[0]
+        figures = macro_figures.one_wake(table, enable, end)
+        time = waveforms.column(table, "time")
         inside = (time >= enable - 0.2e-6) & (time <= end)
         since = (time[inside] - enable) * 1e6
-        current = -measure.column(table, "i(vcol0)", "vcol0#branch")[inside] * 1e6
-        line_axis.plot(since, measure.column(table, "v(line4)")[inside], color=COLORS[corner], label=corner)
+        current = -waveforms.column(table, "i(vcol0)", "vcol0#branch")[inside] * 1e6
+        line_axis.plot(since, waveforms.column(table, "v(line4)")[inside], color=COLORS[corner], label=corner)
         current_axis.plot(since, current, color=COLORS[corner])
         for axis in (line_axis, current_axis):
             axis.axvline(figures["en_to_ready_us"], color=COLORS[corner], linestyle=":")
@@ -90,7 +94,7 @@ def plot_line_margin(runs, doc):
         margins = []
         for capacitance in LINE_CAPACITANCES_PF:
             table = run_table(runs, "loop_line", f"{corner}_cline_{capacitance}p", "loop_line.dat")
-            margins.append(measure.line_loop_figures(table)["pm_deg"])
+            margins.append(buffer_figures.line_loop_figures(table)["pm_deg"])
         axis.plot(LINE_CAPACITANCES_PF, margins, marker="o", color=COLORS[corner], label=corner)
         report(f"pm_{LINE_CAPACITANCES_PF[0]}pf_deg", corner, margins[0], "deg")
         report(f"pm_{LINE_CAPACITANCES_PF[-1]}pf_deg", corner, margins[-1], "deg")
@@ -110,14 +114,14 @@ def plot_step(runs, doc):
     figure, axes = plt.subplots(1, 2, sharey=True, figsize=SIZE_IN)
     for corner in CORNERS:
         table = run_table(runs, "step", corner, "step.dat")
-        time = measure.column(table, "time")
-        for axis, edge in zip(axes, measure.step_edges(table)):
+        time = waveforms.column(table, "time")
+        for axis, edge in zip(axes, buffer_figures.step_edges(table)):
             since = (time - edge) * 1e6
             inside = (since >= STEP_WINDOW_US[0]) & (since <= STEP_WINDOW_US[1])
-            axis.plot(since[inside], measure.column(table, "v(line)")[inside], color=COLORS[corner],
+            axis.plot(since[inside], waveforms.column(table, "v(line)")[inside], color=COLORS[corner],
                       label=f"line {corner}")
             if corner == CORNERS[0]:
-                axis.plot(since[inside], measure.column(table, "v(src)")[inside], color="grey",
+                axis.plot(since[inside], waveforms.column(table, "v(src)")[inside], color="grey",
                           linestyle="--", label="source")
 
     for axis, title in zip(axes, ("rising edge", "falling edge")):
@@ -133,8 +137,8 @@ def plot_step(runs, doc):
 def plot_iout_vcol(runs, doc):
     figure, axis = plt.subplots(figsize=SIZE_IN)
     for corner in CORNERS:
-        voltage, currents = measure.column_ramp(run_table(runs, "iout_vcol", corner, "iout_vcol.dat"))
-        figures = measure.compliance_figures(voltage, currents)
+        voltage, currents = bank_figures.column_ramp(run_table(runs, "iout_vcol", corner, "iout_vcol.dat"))
+        figures = bank_figures.compliance_figures(voltage, currents)
         for index, current in enumerate(currents):
             axis.plot(voltage, current * 1e6, color=COLORS[corner], linewidth=0.8,
                       label=corner if index == 0 else None)
@@ -155,18 +159,18 @@ def plot_iout_vcol(runs, doc):
 def plot_noise_psrr(runs, doc):
     figure, (noise_axis, rejection_axis) = plt.subplots(2, 1, sharex=True, figsize=SIZE_IN)
     for corner in CORNERS:
-        frequency, density = measure.noise_spectrum(run_table(runs, "offset", corner, "line_noise.dat"))
+        frequency, density = buffer_figures.noise_spectrum(run_table(runs, "offset", corner, "line_noise.dat"))
         noise_axis.loglog(frequency, density * 1e9, color=COLORS[corner], label=corner)
         for at in NOISE_FREQUENCIES_HZ:
-            report(f"noise_{frequency_label(at)}_nv", corner, measure.noise_density_at(frequency, density, at) * 1e9,
+            report(f"noise_{frequency_label(at)}_nv", corner, buffer_figures.noise_density_at(frequency, density, at) * 1e9,
                    "nV/sqrt(Hz)")
         report(f"noise_{frequency_label(frequency[0])}_to_{frequency_label(frequency[-1])}_uv", corner,
-               measure.integrated_noise(frequency, density) * 1e6, "uV rms")
+               buffer_figures.integrated_noise(frequency, density) * 1e6, "uV rms")
 
-        frequency, rejection = measure.rejection_curve(run_table(runs, "psrr", corner, "psrr.dat"))
+        frequency, rejection = buffer_figures.rejection_curve(run_table(runs, "psrr", corner, "psrr.dat"))
         rejection_axis.semilogx(frequency, rejection, color=COLORS[corner])
         for at in PSRR_FREQUENCIES_HZ:
-            report(f"psrr_{frequency_label(at)}_db", corner, measure.log_interpolate(frequency, rejection, at), "dB")
+            report(f"psrr_{frequency_label(at)}_db", corner, waveforms.log_interpolate(frequency, rejection, at), "dB")
 
     noise_axis.set_yticks(NOISE_TICKS_NV, [str(value) for value in NOISE_TICKS_NV])
     noise_axis.yaxis.set_minor_formatter(NullFormatter())
@@ -185,12 +189,12 @@ def plot_model(runs, doc):
     for axis, corner in zip(axes, CORNERS):
         for name, style in (("wake.dat", "-"), ("model_wake.dat", "--")):
             table = run_table(runs, "model", corner, name)
-            time = measure.column(table, "time")
-            enable, _ = measure.wake_windows(table)[0]
+            time = waveforms.column(table, "time")
+            enable, _ = macro_figures.wake_windows(table)[0]
             since = (time - enable) * 1e6
             source = "model" if name.startswith("model") else "transistors"
-            axis.plot(since, measure.column(table, "v(line4)"), style, color="tab:blue", label=f"line, {source}")
-            axis.plot(since, -measure.column(table, "i(vcol0)") * 1e5, style, color="tab:orange",
+            axis.plot(since, waveforms.column(table, "v(line4)"), style, color="tab:blue", label=f"line, {source}")
+            axis.plot(since, -waveforms.column(table, "i(vcol0)") * 1e5, style, color="tab:orange",
                       label=f"iout0 x 100 kohm, {source}")
         axis.set_ylabel(f"{corner} (V)")
         axis.grid(True, alpha=0.3)
@@ -201,7 +205,7 @@ def plot_model(runs, doc):
 
 
 def plot_sleep(path, doc):
-    gap, sleep, awake = measure.sleep_curves(measure.read_table(path))
+    gap, sleep, awake = macro_figures.sleep_curves(waveforms.read_table(path))
     figure, axis = plt.subplots(figsize=SIZE_IN)
     axis.loglog(gap, sleep, label="sleeps through the gap, wakes in time")
     axis.loglog(gap, awake, label="stays awake")
@@ -226,7 +230,7 @@ def main(argv):
         plot_step(runs, doc)
         plot_iout_vcol(runs, doc)
         plot_noise_psrr(runs, doc)
-    except measure.MeasureError as error:
+    except waveforms.MeasureError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     return 0

@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import parameters  # noqa: E402
-from measure import MeasureError  # noqa: E402
+from waveforms import MeasureError  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
