@@ -3,8 +3,8 @@
 import numpy as np
 
 from waveforms import (
-    CURRENT_BAND, EDGE_GUARD_S, FINAL_WINDOW_S, LINE_BAND_V, MeasureError, OUTPUTS, band_return,
-    column, crossings, final_value, logic_edges, rising_crossing, settle_time
+    band_return, column, crossings, CURRENT_BAND, EDGE_GUARD_S, final_value, FINAL_WINDOW_S,
+    largest_move, LINE_BAND_V, logic_edges, MeasureError, OUTPUTS, rising_crossing, settle_time
 )
 
 START_BAND = 0.01
@@ -93,13 +93,28 @@ def wake_figures(table):
     return [one_wake(table, enable_time, end) for enable_time, end in wake_windows(table)]
 
 
+def marked_windows(table, name):
+    """Intervals in which a bench's marker source is high."""
+    time = column(table, "time")
+    rising, falling = crossings(time, column(table, name), 0.5)
+    if len(rising) != len(falling) or any(fall <= rise for rise, fall in zip(rising, falling)):
+        raise MeasureError(f"{name} does not mark whole intervals")
+    return list(zip(rising, falling))
+
+
 def disturbances(table, after):
-    """Merged intervals after `after` with en low, pd high or VDDA below 99% of its top."""
+    """Merged intervals after `after` with en low, pd high or VDDA below 99% of its top.
+
+    Slots marked by v(sag) hold VDDA inside its range on purpose and are no disturbance.
+    """
     time = column(table, "time")
     logic_high = float(np.max(column(table, "v(en)")))
     supply = column(table, "v(vdda)")
+    in_range = np.zeros(time.shape, dtype=bool)
+    for start, end in marked_windows(table, "v(sag)"):
+        in_range |= (time >= start) & (time <= end)
     disturbed = ((column(table, "v(en)") < 0.5 * logic_high) | (column(table, "v(pd)") > 0.5 * logic_high)
-                 | (supply < SUPPLY_SETTLED * float(np.max(supply)))) & (time > after)
+                 | (supply < SUPPLY_SETTLED * float(np.max(supply)))) & (time > after) & ~in_range
     edges = np.diff(disturbed.astype(int))
     starts = list(time[1:][edges > 0])
     ends = list(time[1:][edges < 0])
@@ -159,6 +174,34 @@ def mode_figures(table):
         results.append({"ready_invalid_ns": float(np.sum(steps[invalid])) * 1e9,
                         "recovery_us": (back - end) * 1e6})
     return results
+
+
+def sag_figures(table):
+    """For each slot marked by v(sag): ready drops, restarts, and the moves of the line and outputs.
+
+    A sag stays inside the supply range, so ready must stay high through it. A restart is a rise of
+    ref_ok or buf_en. Moves are against the time average over the 0.5 us before the slot, the line in
+    mV and each output in % of its own current.
+    """
+    time = column(table, "time")
+    logic_high = float(np.max(column(table, "v(en)")))
+    figures = []
+    for start, end in marked_windows(table, "v(sag)"):
+        inside = (time >= start) & (time <= end)
+        if column(table, "v(ready)")[inside][0] < 0.5 * logic_high:
+            raise MeasureError(f"ready is not high when the sag at {start * 1e6:.3f} us starts")
+        _, drops = logic_edges(time[inside], column(table, "v(ready)")[inside], 0.5 * logic_high)
+        restarts = sum(logic_edges(time[inside], column(table, name)[inside], 0.5 * logic_high)[0]
+                       for name in ("v(xdut.ref_ok)", "v(xdut.buf_en)"))
+        figures += [("sag_ready_drops", drops), ("sag_restarts", restarts)]
+        _, move = largest_move(time, column(table, "v(line4)"), start, end)
+        figures.append(("sag_line_move_mv", move * 1e3))
+        for index in range(OUTPUTS):
+            level, move = largest_move(time, -column(table, f"i(vcol{index})", f"vcol{index}#branch"), start, end)
+            if level <= 0:
+                raise MeasureError(f"output {index} sinks no current before the sag at {start * 1e6:.3f} us")
+            figures.append(("sag_iout_move_pct", 100 * move / level))
+    return figures
 
 
 def startup_times(table):

@@ -7,7 +7,8 @@ import sys
 from bank_figures import bank_figures, column_ramp, compliance_figures, power_down_currents
 from buffer_figures import (follow_error_mv, line_loop_figures, loop_figures, overshoot_pct, rejection_curve,
                             step_settle_times)
-from macro_figures import mode_figures, startup_times, wake_figures
+from macro_figures import mode_figures, sag_figures, startup_times, wake_figures
+from supply_figures import supply_figures
 from waveforms import MeasureError, column, log_interpolate, read_table, reference_running
 
 
@@ -17,8 +18,14 @@ def bench_lines(bench, folder):
 
     if bench == "wake":
         return [item for figures in wake_figures(table("wake.dat")) for item in figures.items()]
+    if bench == "count":
+        return [(name, figures[name]) for figures in wake_figures(table("count.dat"))
+                for name in ("ready_margin_us", "en_to_ready_us", "wake_us")]
     if bench == "modes":
-        return [item for figures in mode_figures(table("modes.dat")) for item in figures.items()]
+        modes = table("modes.dat")
+        return [item for figures in mode_figures(modes) for item in figures.items()] + sag_figures(modes)
+    if bench == "supply":
+        return supply_figures(table("supply.dat"))
     if bench == "startup":
         return [("start_us", value) for value in startup_times(table("startup.dat"))]
     if bench == "step":

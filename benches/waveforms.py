@@ -8,6 +8,7 @@ FINAL_WINDOW_S = 0.5e-6
 VREF_RANGE_V = (0.6, 1.4)
 OUTPUTS = 8
 EDGE_GUARD_S = 20e-9
+BEFORE_WINDOW_S = 0.5e-6
 
 
 class MeasureError(Exception):
@@ -118,3 +119,13 @@ def log_interpolate(frequency, values, at):
     if not frequency[0] <= at <= frequency[-1]:
         raise MeasureError(f"{at:g} Hz is outside the sweep")
     return float(np.interp(np.log10(at), np.log10(frequency), values))
+
+
+def largest_move(time, values, start, stop):
+    """Largest distance from the time average over the window before start, from start to stop."""
+    before = (time >= start - BEFORE_WINDOW_S) & (time <= start)
+    if time[before][0] > start - 0.9 * BEFORE_WINDOW_S:
+        raise MeasureError(f"too little time before the step at {start * 1e6:.3f} us")
+    level = time_average(time[before], values[before])
+    after = (time >= start) & (time <= stop)
+    return level, float(np.max(np.abs(values[after] - level)))

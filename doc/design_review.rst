@@ -6,7 +6,9 @@ Each finding below is a failing case that the review worked by hand, the fix tha
 plan, and the test or run that now covers it. Findings R11 and R12 come from a second reading of
 the plan and were checked against the first-cut circuit by the runs named beside them. Findings R13
 to R19 come from a review of the first-cut circuit, read as waveforms and run at clock phases, mode
-changes, crossings and under mismatch.
+changes, crossings and under mismatch. Findings R20 to R27 come from runs of the built macro on
+decks outside the project (VDDA steps and sags, every count, supply rejection, new corners for the
+model, the kit's extra DRC decks), and R28 to R31 from a review of the plan that answers them.
 "Not built yet" marks a test that belongs to later work. Each of those stands in
 ``signoff/pending`` until it exists.
 
@@ -171,3 +173,105 @@ changes, crossings and under mismatch.
        starves, so the slew stays near (Itail - Ipull)/Cc.
      - ``benches/wake.sp``: row ``excursion`` (largest move away from vref after the line first
        comes within 5% of it, at most 2%).
+   * - R20
+     - A VDDA step inside the range restarts the macro. At tt a fall from 1.8 to 1.62 V in 100 ns
+       never reaches the monitor's trip, yet the falling-supply detector drops ``ref_ok`` for
+       117 ns, and ``ready`` is high for 189.5 ns while the line is 20 to 46 mV low. A 1.98 to
+       1.62 V step with 10 ns edges restarts the wake at every corner.
+     - serious
+     - The slope detector is removed and the level monitor answers within 20 ns of its trip, so no
+       step inside 1.62 to 1.98 V drops ``ref_ok``. ``ref_ok`` low resets the sequencer's
+       synchroniser and ready flop at once (R28).
+     - ``benches/supply.sp``: rows ``supply_restarts`` and ``supply_ready_drops`` (none, for 10 ns
+       and 1 us edges, at every corner). ``benches/modes.sp`` part 3 sags VDDA from the corner's
+       supply to 1.62 V in 100 ns: rows ``modes_sag_ready_drops`` and ``modes_sag_restarts``.
+   * - R21
+     - The outputs follow VDDA. The line rejects VDDA by 22 dB at 1 kHz, each output moves 6 to
+       10 %/V, and a 0.36 V step with 1 us edges moves the line by 51 to 60 mV and the outputs by
+       3.6 to 6.0 % with ``ready`` high.
+     - serious
+     - Both core mirrors cascoded from a low-voltage bias of the reference's own, a line branch of
+       its own, and pbias kept under 80 fF to VSS (R30, R31).
+     - ``benches/psrr.sp``: rows ``psrr_line`` (at least 40 dB at 1 kHz) and ``psrr_iout`` (at
+       most 1 %/V for each output), 100 kHz and 1 MHz printed. ``benches/supply.sp``: rows
+       ``supply_line_move`` (10 mV) and ``supply_iout_move`` (1.5 %) for 1 us edges, 10 ns edges
+       printed. The hot 1.62 V crossings are in ``doc/crossings.rst``.
+   * - R22
+     - At count 0 or 1 ``ready`` rises 705 ns (tt) and 945 ns (ss_cold) before the last output
+       settles, and count 10 is still 39 ns early at ss_cold.
+     - moderate
+     - Counts below a floor act as the floor, which keeps ``ready`` at least one clock period after
+       every output has settled at the worst corner and phase.
+     - ``benches/count.sp``: two wakes at count 0, half a clock period apart; row
+       ``count_ready_margin`` at every corner. ``benches/seq_tb.sv`` checks that every count
+       below the floor runs the floor's cycles.
+   * - R23
+     - A third of the wake is the buffer's own bias start-up: after ``buf_en`` the line stays under
+       10 mV for 0.3 us (tt) to 0.4 us (ss_cold), and the stretch row is missed at ss_cold
+       (2.00 us).
+     - moderate
+     - The buffer's bias branches start with ``on``, while the line is clamped, and ``buf_en``
+       releases only the pair and the output stage.
+     - ``benches/wake.sp``: rows ``wake`` and ``wake_stretch`` (stretch, 1.5 us).
+   * - R24
+     - The buffer's midpoint sinks sit 24.9 um apart at the two ends of the tail row, and 1 % of
+       sink mismatch is about 1 mV of offset; a process gradient is not in the mismatch samples.
+     - moderate
+     - The midpoint sinks are placed symmetric about the tail diode, with the tail between them.
+     - ``layout/menbias_buffer.tcl``; ``signoff/menbias_buffer.toml`` (DRC, LVS, extraction,
+       ``pm_loaded``); row ``offset``.
+   * - R25
+     - Every signal pin of the routed sequencer ends 0.34 to 0.48 um inside the die edge, and the
+       kit's pin-label deck flags all 13. A parent that connects at the edge would be open.
+     - moderate
+     - The pins' metal reaches the die boundary.
+     - ``flow/run.sh`` runs the kit's pin-label deck on the routed GDS and counts its markers in
+       ``flow.violations``; row ``seq_violations``.
+   * - R26
+     - The model is early, because its buffer delay comes from the step bench (40 to 90 ns short of
+       a wake), and it ignores supply events: 8.6 % and 10.7 % at two new corners.
+     - minor
+     - The buffer delay is taken from a wake; the model follows the monitor's levels and response,
+       latches ``ready`` low, and moves its outputs with the supply sensitivity of the psrr bench.
+     - ``model/bench.py``: row ``model_agree``; the two corners in ``doc/crossings.rst``.
+   * - R27
+     - Datasheet slips: monitor levels that differ from its own table, PSRR at 1 MHz, the falling
+       step's undershoot at ss_cold, plots without scale, key or corner.
+     - minor
+     - Text taken from the runs; every plot with axes, units, corner and scale.
+     - ``make datasheet``; ``doc/datasheet.md``.
+   * - R28
+     - Clearing the ready flop when ``ref_ok`` falls does not hold ``ready`` low: a dip of 30 to
+       60 ns between two clock edges is never sampled, and the next edge sets the flop again with
+       the line still recovering.
+     - serious
+     - ``ref_ok`` low resets the ``ref_ok`` synchroniser and the ready flop at once, so the whole
+       sequence runs again.
+     - ``benches/seq_tb.sv`` with ``ref_ok`` low for 10, 30, 60 and 90 ns between and across
+       clock edges (row ``seq_bench``) and the planted fault ``ready_flop_only_cleared``;
+       ``benches/modes.sp`` part 3 dips VDDA to 1.3 V for 40 ns between two clock edges.
+   * - R29
+     - A monitor that answers in 50 ns breaks the dip row: the dip to 1.4 V with 100 ns edges
+       crosses a 1.50 V trip 83 to 88 ns in, and ``ready`` would stay high some 120 ns after the
+       outputs leave their band.
+     - serious
+     - The monitor answers within 20 ns of its trip at 20 mV overdrive at every corner, and its
+       trip's spread narrows upward.
+     - ``benches/monitor.sp`` prints the trip, release and response time; rows
+       ``modes_ready_invalid`` and ``modes_recovery`` at every corner.
+   * - R30
+     - Neither a longer nor a cascoded M5 closes the line branch: a longer M5 gives about
+       0.8 %/V (37 dB at the hot 1.62 V corners), and a cascode on it needs 0.43 V where vref
+       leaves 0.42 V.
+     - serious
+     - A line branch of its own: a PMOS diode, output device and cascode near weak inversion, fed
+       from a cascoded NMOS copy of ncore.
+     - ``benches/opinfo.sp`` prints Vsd minus Vdsat of both line devices (``make opinfo``); the
+       hot 1.62 V crossings with a 3-sigma vref are in ``doc/crossings.rst``; row ``psrr_line``.
+   * - R31
+     - Decoupling cannot meet the 1 us-edge budget: pbias's 0.33 pF to VSS draws its current from
+       M3 alone on a ramp, and every copy moves by 1.8 to 2.8 %.
+     - serious
+     - pbias under 80 fF to VSS: one narrow NMOS cascode shared by the eight M2, pbias routed away
+       from VSS, no capacitor on nbias or vcas.
+     - Rows ``supply_line_move`` and ``supply_iout_move``.

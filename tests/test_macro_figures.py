@@ -193,10 +193,67 @@ def modes_table(stale_ready_ns=(0.0, 0.0), back_after_us=(0.5, 1.0)):
         alive[dead] = 0.0
         ready[(time >= start + stale * 1e-9) & (time < end + back * 1e-6 + 0.1e-6)] = 0.0
     table = {"time": time, "v(en)": en, "v(pd)": np.zeros_like(time), "v(vdda)": supply,
-             "v(ready)": ready, "v(line4)": alive, "v(xdut.xanalog.vref)": np.full_like(time, 1.0)}
+             "v(sag)": np.zeros_like(time), "v(ready)": ready, "v(xdut.ref_ok)": ready,
+             "v(xdut.buf_en)": ready, "v(line4)": alive, "v(xdut.xanalog.vref)": np.full_like(time, 1.0)}
     for index in range(8):
         table[f"i(vcol{index})"] = -10e-6 * alive
     return table
+
+
+def sag_table(line_bump=4e-3, output_bump=(3, 0.012), ready_drop=False, restart=False):
+    """The modes table with a sag to 1.62 V from 5.5 us to 6.6 us, marked from 5.5 us to 8.5 us."""
+    table = modes_table()
+    time = table["time"]
+    sag = (time >= 5.5e-6) & (time < 6.6e-6)
+    table["v(vdda)"] = np.where(sag, 1.62, table["v(vdda)"])
+    table["v(sag)"] = np.where((time >= 5.5e-6) & (time < 8.5e-6), 1.0, 0.0)
+    bump = np.exp(-((time - 6.6e-6) / 0.2e-6) ** 2)
+    table["v(line4)"] = table["v(line4)"] + line_bump * bump
+    output, share = output_bump
+    table[f"i(vcol{output})"] = table[f"i(vcol{output})"] * (1 + share * bump)
+    if ready_drop:
+        table["v(ready)"] = np.where((time >= 6.7e-6) & (time < 6.8e-6), 0.0, table["v(ready)"])
+    if restart:
+        table["v(xdut.buf_en)"] = np.where((time >= 6.7e-6) & (time < 6.8e-6), 0.0, table["v(xdut.buf_en)"])
+    return table
+
+
+def test_sag_moves_known_answer():
+    figures = macro_figures.sag_figures(sag_table())
+    assert dict(figures[:2]) == {"sag_ready_drops": 0, "sag_restarts": 0}
+    assert figures[2] == ("sag_line_move_mv", pytest.approx(4.0, abs=0.02))
+    moves = [value for name, value in figures if name == "sag_iout_move_pct"]
+    assert moves[3] == pytest.approx(1.2, abs=0.01)
+    assert max(moves[:3] + moves[4:]) < 1e-6
+
+
+@pytest.mark.parametrize("drop, restart", [(True, False), (False, True)])
+def test_sag_counts_ready_drops_and_restarts_apart(drop, restart):
+    figures = dict(macro_figures.sag_figures(sag_table(ready_drop=drop, restart=restart))[:2])
+    assert figures == {"sag_ready_drops": int(drop), "sag_restarts": int(restart)}
+
+
+def test_sag_slot_is_no_disturbance():
+    figures = macro_figures.mode_figures(sag_table())
+    assert len(figures) == 2
+
+
+def test_run_without_a_sag_has_no_sag_figures():
+    assert macro_figures.sag_figures(modes_table()) == []
+
+
+def test_sag_before_ready_fails():
+    table = sag_table()
+    table["v(sag)"] = np.where((table["time"] >= 1e-6) & (table["time"] < 3e-6), 1.0, 0.0)
+    with pytest.raises(waveforms.MeasureError):
+        macro_figures.sag_figures(table)
+
+
+def test_marker_still_high_at_the_end_fails():
+    table = sag_table()
+    table["v(sag)"] = np.where(table["time"] >= 5.5e-6, 1.0, 0.0)
+    with pytest.raises(waveforms.MeasureError):
+        macro_figures.sag_figures(table)
 
 
 @pytest.mark.parametrize("stale", [(150.0, 0.0), (0.0, 150.0)])

@@ -1,3 +1,4 @@
+import math
 import subprocess
 import sys
 
@@ -43,3 +44,11 @@ def test_rejection_command_prints_both_frequencies(tmp_path):
     lines = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(lines["psrr_1khz_db"]) == pytest.approx(80, abs=0.1)
     assert float(lines["psrr_1mhz_db"]) == pytest.approx(40, abs=0.1)
+
+
+def test_count_command_prints_the_margin_of_each_wake(tmp_path):
+    write(tmp_path / "count.dat", wake_table([ENABLE + 0.2e-6] * 8, ENABLE + 0.2e-6, 3e-6))
+    result = subprocess.run([sys.executable, measure.__file__, "count", str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode == 0
+    margin = [line for line in result.stdout.splitlines() if line.startswith("ready_margin_us = ")]
+    assert len(margin) == 1 and float(margin[0].split("=")[1]) == pytest.approx(3.0 - 0.7 - 0.1 * math.log(500), abs=1e-3)
