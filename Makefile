@@ -84,7 +84,7 @@ DATASHEET_CORNERS := --corner tt,ss_cold,ff_hot -j 3
 
 datasheet: all layout-png
 	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib
-	rm -rf $(addprefix $(DATASHEET)/,model sleep.dat wake loop_line step iout_vcol offset psrr)
+	rm -rf $(addprefix $(DATASHEET)/,model sleep.dat wake loop_line step iout_vcol offset psrr supply)
 	$(DATASHEET_SIM) model $(DATASHEET_CORNERS) --out $(DATASHEET)/model || true
 	python3 model/sleep_curve.py $(DATASHEET)/model/spec/model/tt/model_parameters.txt $(DATASHEET)/sleep.dat
 	$(DATASHEET_SIM) wake $(DATASHEET_CORNERS) --at vcol=1.5 --out $(DATASHEET)/wake || true
@@ -93,6 +93,7 @@ datasheet: all layout-png
 	$(DATASHEET_SIM) iout_vcol $(DATASHEET_CORNERS) --out $(DATASHEET)/iout_vcol || true
 	$(DATASHEET_SIM) offset $(DATASHEET_CORNERS) --samples 0 --out $(DATASHEET)/offset || true
 	$(DATASHEET_SIM) psrr $(DATASHEET_CORNERS) --out $(DATASHEET)/psrr || true
+	$(DATASHEET_SIM) supply $(DATASHEET_CORNERS) --at edge=1e-6,1e-8 --out $(DATASHEET)/supply || true
 	python3 scripts/datasheet.py $(DATASHEET) doc
 
 signoff: all

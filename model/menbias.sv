@@ -12,6 +12,12 @@ module menbias_model #(
     // VDDA monitor
     parameter real TRIP_V = 1.50,
     parameter real RELEASE_V = 1.53,
+    parameter real MONITOR_DELAY_NS = 15.0,
+
+    // supply sensitivity of the settled outputs, about the supply at which they were taken
+    parameter real SUPPLY_V = 1.8,
+    parameter real LINE_PCT_PER_V = 0.5,
+    parameter real IOUT_PCT_PER_V = 0.5,
 
     // column outputs
     parameter real IOUT_UA = 10.0,
@@ -74,15 +80,23 @@ module menbias_model #(
     localparam real SLEW_DOWN = SLEW_DOWN_V_US * 1.0e-3;
 
     // monitor with hysteresis
-    logic supply_good;
+    // A dip that is back above the trip before the comparator's delay has run out is not seen.
+    logic supply_good, below_trip;
     initial begin
         supply_good = 1'b0;
+        below_trip = 1'b0;
         #0 if (vdda >= RELEASE_V) supply_good = 1'b1;
     end
 
-    always @(vdda)
-        if (vdda < TRIP_V) supply_good = 1'b0;
-        else if (vdda >= RELEASE_V) supply_good = 1'b1;
+    always @(vdda) begin
+        below_trip = vdda < TRIP_V;
+        if (vdda >= RELEASE_V) supply_good = 1'b1;
+    end
+
+    always @(posedge below_trip) begin
+        #(MONITOR_DELAY_NS);
+        if (below_trip) supply_good = 1'b0;
+    end
 
     // the switches turn the reference and the bank on with en, ahead of the clock
     logic powered;
@@ -142,7 +156,7 @@ module menbias_model #(
 
         if (buf_en && $realtime - enabled_since >= BUFFER_DELAY_NS) buffer_on = 1'b1;
         if (buffer_on) begin
-            accel = OMEGA * OMEGA * (VREF_V * ref_level - vline) - 2.0 * ZETA * OMEGA * speed;
+            accel = OMEGA * OMEGA * (vref - vline) - 2.0 * ZETA * OMEGA * speed;
             speed = speed + accel * STEP_NS;
             if (speed > SLEW_UP) speed = SLEW_UP;
             if (speed < -SLEW_DOWN) speed = -SLEW_DOWN;
@@ -152,8 +166,8 @@ module menbias_model #(
 
     // outputs and supply current
     always @* begin
-        vref = VREF_V * ref_level;
-        iout = IOUT_UA * 1.0e-6 * bank_level;
+        vref = VREF_V * ref_level * (1.0 + 0.01 * LINE_PCT_PER_V * (vdda - SUPPLY_V));
+        iout = IOUT_UA * 1.0e-6 * bank_level * (1.0 + 0.01 * IOUT_PCT_PER_V * (vdda - SUPPLY_V));
         if (!powered)
             isupply = IPD_UA * 1.0e-6;
         else

@@ -25,7 +25,7 @@ STILL_WINDOW_S = 0.1e-6
 NAMES = {
     "VREF_V": "bank", "REF_DELAY_NS": "bank", "REF_TAU_NS": "bank", "DETECT_DELAY_NS": "bank",
     "IOUT_UA": "bank", "BANK_DELAY_NS": "bank", "BANK_TAU_NS": "bank", "BANK_SUPPLY_UA": "bank",
-    "BUFFER_DELAY_NS": "step", "SLEW_UP_V_US": "step", "SLEW_DOWN_V_US": "step",
+    "BUFFER_DELAY_NS": "wake", "SLEW_UP_V_US": "step", "SLEW_DOWN_V_US": "step",
     "CROSSOVER_MHZ": "loop", "PHASE_MARGIN_DEG": "loop",
     "TRIP_V": "monitor", "RELEASE_V": "monitor",
     "IPD_UA": "pd", "IQ_UA": "wake",
@@ -85,7 +85,7 @@ def edge_rate(time, values, since, before, start_level, end_level):
 
 
 def buffer_parameters(table):
-    """Enable delay and slew rates of the line from the step bench."""
+    """Slew rates of the line from the step bench: the wake from the clamp, and the falling step."""
     time = column(table, "time")
     line = column(table, "v(line)")
     enable = column(table, "v(buf_en)")
@@ -95,19 +95,30 @@ def buffer_parameters(table):
     # wake of the buffer, from the clamped line to the source level
     woken = (time >= start) & (time < source_rise)
     level = final_value(time[woken], line[woken], STILL_WINDOW_S)
-    slew_up, first = edge_rate(time, line, start, source_rise, 0.0, level)
-    delay = first - SLEW_LOW * level / slew_up - start
+    slew_up, _ = edge_rate(time, line, start, source_rise, 0.0, level)
 
     # falling step, which the output sink limits
     edge = source_fall
     high = final_value(time[time < edge], line[time < edge], STILL_WINDOW_S)
     low = final_value(time[time >= edge], line[time >= edge], STILL_WINDOW_S)
     slew_down, _ = edge_rate(time, line, edge, time[-1] + 1, high, low)
-    return {
-        "BUFFER_DELAY_NS": max(delay, 0.0) * 1e9,
-        "SLEW_UP_V_US": slew_up * 1e-6,
-        "SLEW_DOWN_V_US": slew_down * 1e-6,
-    }
+    return {"SLEW_UP_V_US": slew_up * 1e-6, "SLEW_DOWN_V_US": slew_down * 1e-6}
+
+
+def wake_buffer_delay(table, slew_up_v_us):
+    """Delay in ns from buf_en to the start of the line's slew, in the first wake of a whole-macro run.
+
+    The buffer's bias has only just started when it is enabled inside a wake, so this delay is
+    longer than in the step bench. The slew's start is its 20% point less the time that the given
+    slew rate takes to reach it.
+    """
+    time = column(table, "time")
+    start = rising_crossing(time, column(table, "v(xdut.buf_en)"), logic_threshold(table))
+    after = time >= start
+    vref = final_value(time, column(table, "v(xdut.xanalog.vref)"))
+    first = rising_crossing(time[after], column(table, "v(line4)")[after], SLEW_LOW * vref)
+    delay = first - SLEW_LOW * vref / (slew_up_v_us * 1e6) - start
+    return {"BUFFER_DELAY_NS": max(delay, 0.0) * 1e9}
 
 
 def loop_parameters(table):

@@ -16,10 +16,12 @@ import bank_figures  # noqa: E402
 import buffer_figures  # noqa: E402
 import macro_figures  # noqa: E402
 import measure  # noqa: E402
+import supply_figures  # noqa: E402
 import waveforms  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-CHECKED_BENCHES = ("wake", "loop_line", "step", "iout_vcol", "psrr")
+CHECKED_BENCHES = ("wake", "loop_line", "step", "iout_vcol", "psrr", "supply")
+SUPPLY_EDGES = (("1e-06", "1 us edges"), ("1e-08", "10 ns edges"))
 COLORS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 LINE_CAPACITANCES_PF = (5, 10, 20, 40, 80)
 WAKE_VCOL = "1.5"
@@ -204,6 +206,37 @@ def plot_model(runs, doc):
     save(figure, doc, "menbias_model_wake.png")
 
 
+def plot_supply(runs, doc):
+    figure, (line_axis, current_axis) = plt.subplots(2, 1, sharex=True, figsize=SIZE_IN)
+    for corner in CORNERS:
+        for edge, label in SUPPLY_EDGES:
+            table = run_table(runs, "supply", f"{corner}_edge_{edge}", "supply.dat")
+            figures = supply_figures.supply_figures(table)
+            for name in ("line_move_mv", "iout_move_pct"):
+                values = [value for key, value in figures if key == name]
+                report(f"supply_{name}_{label.replace(' ', '_')}", corner, max(values), name.rsplit("_", 1)[1])
+            if edge != SUPPLY_EDGES[0][0]:
+                continue
+            time = waveforms.column(table, "time")
+            start = supply_figures.step_starts(time, waveforms.column(table, "v(vdda)"))[0]
+            before = (time >= start - 0.5e-6) & (time <= start)
+            since = (time - start) * 1e6
+            line = waveforms.column(table, "v(line4)")
+            current = -waveforms.column(table, "i(vcol0)")
+            line_axis.plot(since, (line - waveforms.time_average(time[before], line[before])) * 1e3,
+                           color=COLORS[corner], label=corner)
+            level = waveforms.time_average(time[before], current[before])
+            current_axis.plot(since, 100 * (current / level - 1), color=COLORS[corner])
+    line_axis.set_ylabel("line move (mV)")
+    line_axis.set_title("VDDA steps across 1.62 to 1.98 V and back, 1 us edges")
+    line_axis.legend(loc="upper right", fontsize=7)
+    current_axis.set_ylabel("iout0 move (%)")
+    current_axis.set_xlabel("time from the first step (us)")
+    for axis in (line_axis, current_axis):
+        axis.grid(True, alpha=0.3)
+    save(figure, doc, "menbias_supply.png")
+
+
 def plot_sleep(path, doc):
     gap, sleep, awake = macro_figures.sleep_curves(waveforms.read_table(path))
     figure, axis = plt.subplots(figsize=SIZE_IN)
@@ -211,7 +244,7 @@ def plot_sleep(path, doc):
     axis.loglog(gap, awake, label="stays awake")
     axis.set_xlabel("frame gap (s)")
     axis.set_ylabel("average supply current (uA)")
-    axis.set_title("Average supply current against frame gap (real-number model)")
+    axis.set_title("Average supply current against frame gap (real-number model, tt)")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend()
     save(figure, doc, "menbias_sleep.png")
@@ -230,6 +263,7 @@ def main(argv):
         plot_step(runs, doc)
         plot_iout_vcol(runs, doc)
         plot_noise_psrr(runs, doc)
+        plot_supply(runs, doc)
     except waveforms.MeasureError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -87,7 +87,7 @@ def step_table(delay=300e-9, up=3e6, down=2e6):
 
 def test_buffer_parameters_known_answer():
     figures = parameters.buffer_parameters(step_table())
-    assert figures["BUFFER_DELAY_NS"] == pytest.approx(300, abs=2)
+    assert "BUFFER_DELAY_NS" not in figures
     assert figures["SLEW_UP_V_US"] == pytest.approx(3.0, rel=0.01)
     assert figures["SLEW_DOWN_V_US"] == pytest.approx(2.0, rel=0.01)
 
@@ -103,6 +103,33 @@ def test_buffer_parameters_need_both_source_edges():
     table["v(src)"] = 0.9 * np.ones_like(table["time"])
     with pytest.raises(MeasureError):
         parameters.buffer_parameters(table)
+
+
+def wake_line_table(delay=250e-9, slew=3e6, enable=1.2e-6):
+    time = np.linspace(0, 3e-6, 30001)
+    line = np.clip((time - enable - delay) * slew, 0, 1.0)
+    return {"time": time, "v(en)": np.where(time >= 0.5e-6, 1.8, 0.0),
+            "v(xdut.buf_en)": np.where(time >= enable, 1.8, 0.0), "v(line4)": line,
+            "v(xdut.xanalog.vref)": np.full_like(time, 1.0)}
+
+
+@pytest.mark.parametrize("delay", [100e-9, 400e-9])
+def test_wake_buffer_delay_known_answer(delay):
+    figures = parameters.wake_buffer_delay(wake_line_table(delay=delay), 3.0)
+    assert figures["BUFFER_DELAY_NS"] == pytest.approx(delay * 1e9, abs=2)
+
+
+def test_wake_buffer_delay_counts_from_buf_en_not_en():
+    early = parameters.wake_buffer_delay(wake_line_table(enable=1.0e-6), 3.0)
+    late = parameters.wake_buffer_delay(wake_line_table(enable=1.5e-6), 3.0)
+    assert early["BUFFER_DELAY_NS"] == pytest.approx(late["BUFFER_DELAY_NS"], abs=1)
+
+
+def test_wake_buffer_delay_of_a_dead_line_fails():
+    table = wake_line_table()
+    table["v(line4)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError):
+        parameters.wake_buffer_delay(table, 3.0)
 
 
 # monitor log and power-down
