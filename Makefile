@@ -42,8 +42,8 @@ seq: build/menbias_seq.spice
 
 flow: build/flow/menbias_seq.cdl
 
-FLOW_SOURCES := rtl/menbias_seq.sv flow/config.mk flow/constraint.sdc flow/pre_place.tcl flow/final.tcl \
-    flow/figures.py flow/run.sh
+FLOW_SOURCES := rtl/menbias_seq.sv flow/config.mk flow/constraint.sdc flow/pre_place.tcl flow/post_route.tcl \
+    flow/final.tcl flow/figures.py flow/run.sh
 
 build/flow/menbias_seq.cdl: $(FLOW_SOURCES)
 	flow/run.sh build/flow

@@ -61,6 +61,7 @@ module seq_tb;
     int rises[4];
     int falls[4];
     int rise_edge[4];
+    int fall_edge[4];
     realtime rise_at[4];
     realtime fall_at[4];
     int base[4];
@@ -73,6 +74,7 @@ module seq_tb;
 
     task automatic note_fall(input int line);
         falls[line]++;
+        fall_edge[line] = edges;
         fall_at[line] = $realtime;
     endtask
 
@@ -197,9 +199,17 @@ module seq_tb;
         released = 1'b1;
     endtask
 
+    // Counts below the RTL's floor act as the floor, and a count of 0 still takes one cycle.
+    function automatic int cycles_for(input int value);
+        int floor_count;
+        floor_count = dut.sequencer.COUNT_FLOOR;
+        if (value < floor_count) value = floor_count;
+        return value < 1 ? 1 : value;
+    endfunction
+
     task automatic check_ready(input int value);
         int cycles;
-        cycles = value == 0 ? 1 : value;
+        cycles = cycles_for(value);
         await_rise(READY, (cycles + 2) * PERIOD);
         if (rises[READY] == base[READY]) begin
             check(1'b0, $sformatf("ready did not rise within %0d clock cycles of buf_en", cycles + 2));
@@ -327,6 +337,66 @@ module seq_tb;
         check_wake(DATASHEET_COUNT);
     endtask
 
+    // ref_ok low for a while, as a short trip of the detector
+    // The model's detector state is forced low and then back to the high it had, so that ref_ok
+    // falls and rises exactly at the bench's times.
+    task automatic drop_case(input int phase, input realtime offset, input realtime width);
+        realtime start;
+        logic [3:0] was_high;
+        int start_edge, crossed;
+        int rises_before[4];
+        int falls_before[4];
+        bit across;
+
+        // an edge between the start and the end of the pulse, counted from the edge of at_phase
+        across = $floor((PERIOD + offset + width) / PERIOD) != $floor((PERIOD + offset) / PERIOD);
+        case_name = $sformatf("ref_ok low for %0.0f ns at %0.1f ns from a rising edge, %s, %s",
+                              width, offset, across ? "across an edge" : "between two edges",
+                              phase_name(phase));
+        reach(phase);
+
+        at_phase(offset);
+        was_high = {ready, buf_en, stup_rel, ref_ok};
+        for (int line = 0; line < 4; line++) begin
+            rises_before[line] = rises[line];
+            falls_before[line] = falls[line];
+        end
+        start_edge = edges;
+        start = $realtime;
+        force dut.held = 1'b0;
+
+        #0.001;
+        check(ready === 1'b0, "ready stayed high after ref_ok fell");
+        if (was_high[READY])
+            check(fall_at[READY] == start,
+                  $sformatf("ready fell at %.3f ns, ref_ok at %.3f ns", fall_at[READY], start));
+
+        #(width - 0.001);
+        crossed = edges - start_edge;
+        check((crossed > 0) == across, $sformatf("the pulse crossed %0d clock edges", crossed));
+        check(rises[STUP_REL] == rises_before[STUP_REL] && rises[BUF_EN] == rises_before[BUF_EN]
+              && rises[READY] == rises_before[READY], "an output rose during the pulse");
+        force dut.held = 1'b1;
+        release dut.held;
+
+        check_wake(DATASHEET_COUNT);
+
+        // one fall of the release on the first edge after ref_ok fell, and ready only after the rerun
+        for (int line = STUP_REL; line <= BUF_EN; line++)
+            check(falls[line] - falls_before[line] == 1 && fall_edge[line] == start_edge + 1
+                  && fall_at[line] > start,
+                  $sformatf("%s fell %0d times, last at %.3f ns on clock edge %0d after ref_ok fell at %.3f ns, expected once on edge 1",
+                            line_name(line), falls[line] - falls_before[line], fall_at[line],
+                            fall_edge[line] - start_edge, start));
+        check(rises[READY] - rises_before[READY] == 1 && rises[BUF_EN] - rises_before[BUF_EN] == 1
+              && rise_at[READY] > rise_at[BUF_EN],
+              $sformatf("ready rose %0d times and buf_en %0d times after ref_ok fell, ready last at %.3f ns, buf_en at %.3f ns",
+                        rises[READY] - rises_before[READY], rises[BUF_EN] - rises_before[BUF_EN],
+                        rise_at[READY], rise_at[BUF_EN]));
+        check(falls[READY] - falls_before[READY] == int'(was_high[READY]),
+              $sformatf("ready fell %0d times after ref_ok fell", falls[READY] - falls_before[READY]));
+    endtask
+
     task automatic count_case(input int value, input bit by_en);
         case_name = $sformatf("count %0d, wake by %s", value, by_en ? "en" : "pd");
         power_down();
@@ -381,20 +451,29 @@ module seq_tb;
     // bench
     realtime widths[4] = '{20.0, 50.0, 90.0, 150.0};
     realtime offsets[4] = '{-10.5, 5.5, 40.5, 75.5};
+    realtime drop_widths[4] = '{10.0, 30.0, 60.0, 90.0};
+    realtime drop_offsets[3] = '{5.5, 40.5, -5.5};
 
     initial begin
         reset_case($test$plusargs("reset_by_en"));
 
-        count_case(0, 1'b0);
-        count_case(1, 1'b0);
-        count_case(DATASHEET_COUNT, 1'b0);
-        count_case(63, 1'b0);
+        // every count around the floor, and the ends of the range
+        $display("count floor: %0d", dut.sequencer.COUNT_FLOOR);
+        for (int value = 0; value <= 63; value++)
+            if (value <= 1 || value == 63 || value == DATASHEET_COUNT
+                || (value >= dut.sequencer.COUNT_FLOOR - 1 && value <= dut.sequencer.COUNT_FLOOR + 1))
+                count_case(value, 1'b0);
         count_case(DATASHEET_COUNT, 1'b1);
 
         for (int phase = COUNTING; phase <= AWAKE; phase++) begin
             dip_case(phase, 40.5, 20.0);
             dip_case(phase, -10.5, 1000.0);
         end
+
+        for (int phase = COUNTING; phase <= AWAKE; phase++)
+            foreach (drop_widths[width])
+                foreach (drop_offsets[offset])
+                    drop_case(phase, drop_offsets[offset], drop_widths[width]);
 
         for (int by_pd = 0; by_pd < 2; by_pd++)
             for (int phase = DETECTING; phase <= AWAKE; phase++)

@@ -226,3 +226,31 @@ tree alone raised ngspice's transient iterations from 7193 to 9510, and the larg
 the cost of each. The flow now builds its tree from clkbuf_1 and buffers no port (slack 0.23 ns, no
 violation), and the benches with logic take steps of up to 10 ns between clock edges, which read
 the same wake figures as 2 ns steps (1.5254 against 1.5255 us at tt) in a fifth less time.
+
+A short ref_ok low that the synchroniser never saw
+--------------------------------------------------
+
+With ``ready`` taken as the ready flop and ``ref_ok``, a ``ref_ok`` low that lay between two clock
+edges was never sampled. ``released`` stayed set, the count had already run out, and ``ready`` came
+back on the next edge with the line still recovering. Clearing the ready flop alone does not help,
+since the next edge sets it again. ``ref_ok`` low now clears the ``ref_ok`` synchroniser and the
+ready flop asynchronously, so ``buf_en`` falls on the next edge and the whole sequence runs again.
+The sequencer bench drops ``ref_ok`` for 10 to 90 ns between and across edges, and the planted
+fault ``ready_flop_only_cleared`` (the flop cleared alone) fails 192 of its checks.
+
+Sequencer pins short of the die edge
+------------------------------------
+
+The kit's pin-label deck flagged all 13 signal pins of the routed sequencer: the detailed router
+ends each pin's wire at its access point, 0.34 um (metal2) to 0.48 um (metal3) inside the die edge,
+so the outer part of every pin shape had no drawn metal. ``flow/post_route.tcl`` now appends a wire
+of the layer's width over each pin box after detailed routing, the flow bench runs the deck, and
+its markers count as violations (13 before, 0 after, on the flow bench's GDS).
+
+Forcing ref_ok in Icarus
+------------------------
+
+Icarus refused to elaborate the sequencer bench with ``force`` on the model's ``ref_ok``, which is a
+variable driven by a continuous assignment. The bench forces the model's detector state ``held``
+low instead, and forces it back high before releasing it, so that ``ref_ok`` falls and rises at the
+bench's exact times.

@@ -23,6 +23,7 @@ export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.6
 
 export PRE_GLOBAL_PLACE_TCL = $(MENBIAS_FLOW)/pre_place.tcl
+export POST_DETAIL_ROUTE_TCL = $(MENBIAS_FLOW)/post_route.tcl
 
 # The benches simulate these cells as transistors. Inputs change only between wakes, so they take
 # no port buffers, and one-x clock buffers drive the 14 flops well within the period.

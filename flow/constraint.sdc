@@ -14,9 +14,13 @@ set_timing_derate -late 1.05 -net_delay
 # inputs
 # en, pd and ref_ok have no phase to clk, and count is held while a wake runs,
 # so none of them takes an input delay. Their hold checks are cut and a max
-# delay into the register pins bounds them instead. The max delay names its
-# endpoints, since one without -to also reaches the clock tree's dummy load,
-# where the final report never ends.
+# delay into the register pins bounds them instead. All three clear flops
+# asynchronously (ref_ok the synchroniser and the ready flop), so on the reset
+# pins the max delay stands for recovery and the cut for removal. A release
+# near an edge is harmless, because only the synchronisers' first stages and
+# remaining, which reloads on every edge until the release, take a new value
+# there. The max delay names its endpoints, since one without -to also reaches
+# the clock tree's dummy load, where the final report never ends.
 set quiet_inputs [get_ports {en pd ref_ok count[*]}]
 set register_inputs [concat [all_registers -data_pins] [all_registers -async_pins]]
 set_false_path -hold -from $quiet_inputs

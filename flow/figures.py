@@ -1,17 +1,19 @@
 #!/usr/bin/env python3
 """Print the sequencer flow's figures from its reports.
 
-usage: figures.py 6_report.json 5_2_route.json FINAL.log
+usage: figures.py 6_report.json 5_2_route.json FINAL.log PIN_LABEL.lyrdb
 """
 
 import json
 import math
 import re
 import sys
+import xml.etree.ElementTree as ElementTree
 
 SLACK_KEYS = ("finish__timing__setup__ws", "finish__timing__hold__ws")
 VIOLATION_KEYS = ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets")
 UNROUTED = re.compile(r"unrouted_nets\s*=\s*(.*)")
+TOP_CELL = "menbias_seq"
 
 
 class FigureError(Exception):
@@ -63,7 +65,34 @@ def unrouted_nets(text):
     return int(found[0])
 
 
-def figures(report_path, route_path, final_path):
+# KLayout's report database holds one item for each marker, or one for several with a
+# multiplicity above 1.
+def pin_markers(path):
+    try:
+        root = ElementTree.parse(path).getroot()
+    except (OSError, ElementTree.ParseError) as error:
+        raise FigureError(f"{path}: {error}") from None
+    if root.tag != "report-database":
+        raise FigureError(f"{path}: not a KLayout report database")
+    top_cell = root.findtext("top-cell")
+    if top_cell != TOP_CELL:
+        raise FigureError(f"{path}: the report is for cell {top_cell!r}, not {TOP_CELL}")
+    items = root.find("items")
+    if items is None:
+        raise FigureError(f"{path}: no list of items")
+
+    markers = 0
+    for item in items:
+        if item.tag != "item":
+            raise FigureError(f"{path}: {item.tag} among the items")
+        multiplicity = (item.findtext("multiplicity") or "1").strip()
+        if not multiplicity.isdigit() or int(multiplicity) < 1:
+            raise FigureError(f"{path}: an item with multiplicity {multiplicity!r}")
+        markers += int(multiplicity)
+    return markers
+
+
+def figures(report_path, route_path, final_path, pins_path):
     slack = worst_slack(load_metrics(report_path))
     violations = route_violations(load_metrics(route_path))
     try:
@@ -71,19 +100,21 @@ def figures(report_path, route_path, final_path):
             violations += unrouted_nets(source.read())
     except OSError as error:
         raise FigureError(f"{final_path}: {error}") from None
-    return slack, violations
+    markers = pin_markers(pins_path)
+    return slack, violations + markers, markers
 
 
 def main(argv):
-    if len(argv) != 4:
+    if len(argv) != 5:
         print(__doc__.strip().splitlines()[-1], file=sys.stderr)
         return 2
     try:
-        slack, violations = figures(*argv[1:])
+        slack, violations, markers = figures(*argv[1:])
     except FigureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"slack_ns = {slack:.4f}")
+    print(f"pin_markers = {markers}")
     print(f"violations = {violations}")
     return 0
 

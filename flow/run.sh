@@ -7,7 +7,7 @@ if [ $# -ne 1 ]; then
 fi
 : "${FLOW_HOME:?FLOW_HOME must name the flow of OpenROAD-flow-scripts}"
 : "${PDK_ROOT:?PDK_ROOT must name the kit}"
-for tool in make openroad yosys python3; do
+for tool in make openroad yosys klayout python3; do
     command -v "$tool" >/dev/null || { echo "missing tool: $tool" >&2; exit 1; }
 done
 
@@ -15,7 +15,7 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 mkdir -p "$1"
 out=$(cd "$1" && pwd)
 rm -rf "$out/logs" "$out/objects" "$out/reports" "$out/results" "$out/home"
-rm -f "$out/menbias_seq.cdl"
+rm -f "$out/menbias_seq.cdl" "$out/pin_label.lyrdb"
 mkdir -p "$out/home"
 
 # flow
@@ -59,5 +59,24 @@ HOME="$out/home" openroad -no_init -no_splash -exit "$root/flow/final.tcl" >"$ou
 }
 grep -E '^([a-z_]+ net|unrouted)' "$out/final.log"
 
-python3 "$root/flow/figures.py" "$logs/6_report.json" "$logs/5_2_route.json" "$out/final.log"
+# pin labels over drawn metal
+# The deck exits with 1 when it can't run, and with 2 or more when it finds markers.
+deck=$PDK_ROOT/sky130A/libs.tech/klayout/drc/pin_label_purposes_overlapping_drawing.rb.drc
+status=0
+HOME="$out/home" klayout -b -r "$deck" -rd input="$results/6_final.gds" -rd top_cell_name=menbias_seq \
+    -rd report="$out/pin_label.lyrdb" -rd threads=1 >"$out/pin_label.log" 2>&1 || status=$?
+if [ $status -eq 1 ] || [ $status -gt 127 ] || [ ! -s "$out/pin_label.lyrdb" ]; then
+    tail -n 20 "$out/pin_label.log" >&2
+    echo "error: the pin-label deck stopped with status $status" >&2
+    exit 1
+fi
+
+# A GDS without pin shapes would pass the deck, so the deck's table must list them.
+grep -Eq '^ +---- +met[23]:[0-9]+/20/dat +[0-9]+/16/dat' "$out/pin_label.log" || {
+    echo "error: the pin-label deck found no met2 or met3 pin shapes in the GDS" >&2
+    exit 1
+}
+
+python3 "$root/flow/figures.py" "$logs/6_report.json" "$logs/5_2_route.json" "$out/final.log" \
+    "$out/pin_label.lyrdb"
 mv "$out/menbias_seq.cdl.part" "$out/menbias_seq.cdl"

@@ -37,36 +37,43 @@ module menbias_seq (
 
     // ref_ok synchroniser and its last samples
     // The detector may toggle before the reference holds, so ref_ok is taken
-    // only once three synchronised samples in a row are high.
+    // only once three synchronised samples in a row are high. ref_ok low
+    // clears the samples at once, so that a low between two clock edges still
+    // restarts the sequence.
+    logic ref_reset;
+    assign ref_reset = reset | ~ref_ok;
+
     logic [3:0] ref_sync;
-    always_ff @(posedge gated_clk or posedge reset)
-        if (reset) ref_sync <= 4'b0000;
-        else       ref_sync <= {ref_sync[2:0], ref_ok};
+    always_ff @(posedge gated_clk or posedge ref_reset)
+        if (ref_reset) ref_sync <= 4'b0000;
+        else           ref_sync <= {ref_sync[2:0], 1'b1};
 
     logic ref_held;
     assign ref_held = &ref_sync[3:1];
 
-    // sequence
-    // count is sampled on the edge that sets buf_en, and ready rises count
-    // edges later. count = 0 behaves as 1.
-    logic       released;
-    logic       ready_reg;
+    // release
+    logic released;
+    always_ff @(posedge gated_clk or posedge reset)
+        if (reset) released <= 1'b0;
+        else       released <= running && ref_held;
+
+    // count
+    // count is sampled on the edge that sets buf_en, and ready rises that many
+    // edges later. Counts below the floor act as the floor, so that a small
+    // count cannot raise ready before the outputs settle.
+    localparam logic [5:0] COUNT_FLOOR = 6'd12;
+
     logic [5:0] remaining;
     always_ff @(posedge gated_clk or posedge reset)
-        if (reset) begin
-            released  <= 1'b0;
-            ready_reg <= 1'b0;
-            remaining <= 6'd0;
-        end else if (!running || !ref_held) begin
-            released  <= 1'b0;
-            ready_reg <= 1'b0;
-        end else if (!released) begin
-            released  <= 1'b1;
-            remaining <= count;
-        end else if (!ready_reg) begin
-            if (remaining <= 6'd1) ready_reg <= 1'b1;
-            else                   remaining <= remaining - 6'd1;
-        end
+        if (reset)                 remaining <= 6'd0;
+        else if (!released)        remaining <= count < COUNT_FLOOR ? COUNT_FLOOR : count;
+        else if (remaining > 6'd1) remaining <= remaining - 6'd1;
+
+    // ready flop, cleared with the samples
+    logic ready_reg;
+    always_ff @(posedge gated_clk or posedge ref_reset)
+        if (ref_reset) ready_reg <= 1'b0;
+        else           ready_reg <= released && ref_held && remaining <= 6'd1;
 
     // outputs
     // ready drops with ref_ok at once, ahead of the synchroniser.
