@@ -457,12 +457,9 @@ module seq_tb;
     initial begin
         reset_case($test$plusargs("reset_by_en"));
 
-        // every count around the floor, and the ends of the range
         $display("count floor: %0d", dut.sequencer.COUNT_FLOOR);
         for (int value = 0; value <= 63; value++)
-            if (value <= 1 || value == 63 || value == DATASHEET_COUNT
-                || (value >= dut.sequencer.COUNT_FLOOR - 1 && value <= dut.sequencer.COUNT_FLOOR + 1))
-                count_case(value, 1'b0);
+            count_case(value, 1'b0);
         count_case(DATASHEET_COUNT, 1'b1);
 
         for (int phase = COUNTING; phase <= AWAKE; phase++) begin
