@@ -107,6 +107,7 @@ def main():
     simulate("wake", deck("benches/wake.sp", header, netlist, WAKE_RUN), folder, "wake.dat")
     transistors = parameters.transistor_wake(table("wake.dat"))
     values["IQ_UA"] = transistors["iq_ua"]
+    values.update(parameters.wake_buffer_delay(table("wake.dat"), values["SLEW_UP_V_US"]))
 
     with open(os.path.join(folder, "model_parameters.txt"), "w") as handle:
         for name in sorted(values):
