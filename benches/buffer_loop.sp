@@ -16,12 +16,12 @@ xrsrc1 src vin1 0 sky130_fd_pr__res_high_po_0p35 L=90 mult=1
 xrsrc2 src vin2 0 sky130_fd_pr__res_high_po_0p35 L=90 mult=1
 
 * loaded follower
-xbuf1 VDDA 0 pbias1 VDDA 0 vin1 fb1 out_loaded menbias_buffer
+xbuf1 VDDA 0 pbias1 0 VDDA 0 vin1 fb1 out_loaded menbias_buffer
 vprobe1 fb1 out_loaded dc 0 ac 1
 xline out_loaded line1d 0 line_load
 
 * unloaded follower
-xbuf2 VDDA 0 pbias2 VDDA 0 vin2 fb2 out_unloaded menbias_buffer
+xbuf2 VDDA 0 pbias2 0 VDDA 0 vin2 fb2 out_unloaded menbias_buffer
 vprobe2 fb2 out_unloaded dc 0 ac 1
 
 .control

@@ -7,7 +7,7 @@ xref VDDA 0 VDDA VDDA pbias ncore vref det menbias_ref
 
 vsrc src 0 1.0
 xrsrc src vinp 0 sky130_fd_pr__res_high_po_0p35 L=100 mult=1
-xbuf VDDA 0 pbias VDDA 0 vinp vout vout menbias_buffer
+xbuf VDDA 0 pbias 0 VDDA 0 vinp vout vout menbias_buffer
 
 xline vout line 0 line_load
 

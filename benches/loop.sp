@@ -6,13 +6,13 @@ vdda VDDA 0 {vdd}
 
 * loaded follower
 xref1 VDDA 0 VDDA VDDA pbias1 ncore1 vref1 det1 menbias_ref
-xbuf1 VDDA 0 pbias1 VDDA 0 vref1 fb1 out_loaded menbias_buffer
+xbuf1 VDDA 0 pbias1 0 VDDA 0 vref1 fb1 out_loaded menbias_buffer
 vprobe1 fb1 out_loaded dc 0 ac 1
 xline out_loaded line1d 0 line_load
 
 * unloaded follower
 xref2 VDDA 0 VDDA VDDA pbias2 ncore2 vref2 det2 menbias_ref
-xbuf2 VDDA 0 pbias2 VDDA 0 vref2 fb2 out_unloaded menbias_buffer
+xbuf2 VDDA 0 pbias2 0 VDDA 0 vref2 fb2 out_unloaded menbias_buffer
 vprobe2 fb2 out_unloaded dc 0 ac 1
 
 .control

@@ -3,7 +3,7 @@ buffer loop gain on a line of cline in four 50 ohm sections
 
 vdda VDDA 0 {vdd}
 xref VDDA 0 VDDA VDDA pbias ncore vref det menbias_ref
-xbuf VDDA 0 pbias VDDA 0 vref fb out menbias_buffer
+xbuf VDDA 0 pbias 0 VDDA 0 vref fb out menbias_buffer
 vprobe fb out dc 0 ac 1
 
 * line, as line_load with its capacitance as a parameter

@@ -4,7 +4,7 @@ buffer operating point: pair, output device and first-stage node, on the schemat
 
 vdda VDDA 0 {vdd}
 xref1 VDDA 0 VDDA VDDA pbias1 ncore1 vref1 det1 menbias_ref
-xbuf1 VDDA 0 pbias1 VDDA 0 vref1 out_loaded out_loaded menbias_buffer
+xbuf1 VDDA 0 pbias1 0 VDDA 0 vref1 out_loaded out_loaded menbias_buffer
 xline out_loaded line1d 0 line_load
 
 * device names exist only in the schematic netlist, so this bench has no row

@@ -4,7 +4,7 @@ supply rejection of the buffered line, AC on VDDA
 
 vdda VDDA 0 dc {vdd} ac 1
 xref VDDA 0 VDDA VDDA pbias ncore vref det menbias_ref
-xbuf VDDA 0 pbias VDDA 0 vref vout vout menbias_buffer
+xbuf VDDA 0 pbias 0 VDDA 0 vref vout vout menbias_buffer
 xline vout line 0 line_load
 
 .control

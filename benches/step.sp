@@ -15,7 +15,7 @@ rstup release_drive stup_rel 1k
 rbufen release_drive buf_en 1k
 xref VDDA 0 on arm pbias ncore vref det menbias_ref
 xswitch VDDA VDDD 0 pd en stup_rel buf_en det ref_ok on arm buf_on buf_on_b pbias ncore nbias vcas
-+ vout menbias_pdsw
++ vout on_b menbias_pdsw
 
 * mirror bias nodes that the switches clamp, loaded as in the macro
 cnbias nbias 0 10f
@@ -24,7 +24,7 @@ cvcas vcas 0 10f
 * the source resistor matches the impedance of the vref node
 vsrc src 0 pwl(0 0.9 1.6u 0.9 1.605u 1.1 3u 1.1 3.005u 0.9)
 xrsrc src vinp 0 sky130_fd_pr__res_high_po_0p35 L=100 mult=1
-xbuf VDDA 0 pbias buf_on buf_on_b vinp vout vout menbias_buffer
+xbuf VDDA 0 pbias on_b buf_on buf_on_b vinp vout vout menbias_buffer
 
 xline vout line 0 line_load
 

@@ -226,3 +226,13 @@ tree alone raised ngspice's transient iterations from 7193 to 9510, and the larg
 the cost of each. The flow now builds its tree from clkbuf_1 and buffers no port (slack 0.23 ns, no
 violation), and the benches with logic take steps of up to 10 ns between clock edges, which read
 the same wake figures as 2 ns steps (1.5254 against 1.5255 us at tt) in a fifth less time.
+
+Fault patch after the tail row was redrawn
+------------------------------------------
+
+Once the tail, the midpoint sinks and the tail diode were drawn as one-finger devices in common
+centroid, ``tests/faults/cc_inverting_midpoint.patch`` no longer applied (``git apply --check``),
+since its context held the old extents of the mid_n and mid_p channel tracks. The patch was made
+again on the new script with the same slip, the mid_n track carried out to the capacitor's riser
+and the mid_p track cut short after its last stub. Applied in a copy of the project with ``make
+netlists layout``, it reads 13.9 degrees loaded and 7.9 unloaded on the loop bench at tt.

@@ -154,7 +154,7 @@ proc mos {name model w l nf x0 ytie flip gate even odd} {
 # left spines, supplies outermost
 set x_tail -3.0
 set x_sink -4.0
-set x_enb -5.0
+set x_onb -5.0
 set x_vdda -6.5
 set x_vss -8.0
 set x_port -1.0
@@ -162,7 +162,7 @@ set x_vout 46.5
 
 # channel tracks
 set c12_sink 6.16
-set c12_enb 7.16
+set c12_onb 7.16
 set c12_tail 8.16
 set c12_vout 9.16
 set c23_tail 28.22
@@ -180,16 +180,18 @@ set c56_sink 69.45
 set c56_swtail 70.45
 set c56_swsink 71.45
 set c67_pbias 82.56
-set c67_enb 83.56
+set c67_onb 83.56
 set c67_en 84.56
 set c67_first 85.56
 set c67_src 86.56
+# en_b runs at the height of c67_src, left of where that track starts
+set c67_enb 86.56
 set c67_vout 87.56
 
 # row 1: output sink and its bias
 set y 0.0
-mos XMclamp_tail nfet_01v8 0.42 0.15 1 0.0 $y 0 en_b VSS nbias_tail
-mos XMclamp_sink nfet_01v8 0.42 0.15 1 2.18 $y 0 en_b VSS nbias_sink
+mos XMclamp_tail nfet_01v8 0.42 0.15 1 0.0 $y 0 on_b VSS nbias_tail
+mos XMclamp_sink nfet_01v8 0.42 0.15 1 2.18 $y 0 on_b VSS nbias_sink
 mos XMdiode_sink nfet_01v8 4 2 1 4.36 $y 0 nbias_sink VSS nbias_sink
 mos XMsink nfet_01v8 4 2 16 7.79 $y 0 nbias_sink VSS vout
 tie $y {XMclamp_tail XMclamp_sink XMdiode_sink XMsink} [expr {$x_vss - 0.25}]
@@ -197,31 +199,48 @@ tie $y {XMclamp_tail XMclamp_sink XMdiode_sink XMsink} [expr {$x_vss - 0.25}]
 stub $dev(XMclamp_tail,coln) $dev(XMclamp_tail,nbias_tail) $c12_tail
 stub $dev(XMclamp_sink,coln) $dev(XMclamp_sink,nbias_sink) $c12_sink
 stub 43.5 $dev(XMsink,vout) $c12_vout
-gate_exit $dev(XMclamp_tail,cx) $dev(XMclamp_tail,pad) $c12_enb
-gate_exit $dev(XMclamp_sink,cx) $dev(XMclamp_sink,pad) $c12_enb
+gate_exit $dev(XMclamp_tail,cx) $dev(XMclamp_tail,pad) $c12_onb
+gate_exit $dev(XMclamp_sink,cx) $dev(XMclamp_sink,pad) $c12_onb
 gate_exit $dev(XMdiode_sink,cx) $dev(XMdiode_sink,pad) $c12_sink
 gate_exit $dev(XMsink,cx) $dev(XMsink,pad) $c12_sink
 
 track $c12_sink [expr {$x_sink - 0.25}] [expr {$dev(XMsink,cx) + 0.3}]
-track $c12_enb [expr {$x_enb - 0.25}] [expr {$dev(XMclamp_sink,cx) + 0.3}]
+track $c12_onb [expr {$x_onb - 0.25}] [expr {$dev(XMclamp_sink,cx) + 0.3}]
 track $c12_tail [expr {$x_tail - 0.25}] [expr {$dev(XMclamp_tail,coln) + 0.3}]
 track $c12_vout 43.2 [expr {$x_vout + 0.25}]
 
-# row 2: tail and midpoint sinks, matched on nbias_tail
+# row 2: tail, midpoint sinks and tail diode on nbias_tail, one finger each,
+# common centroid about the diode with a dummy at each end
 set y 10.06
-mos XDtail_a nfet_01v8 16 4 1 0.0 $y 0 VSS VSS VSS
-mos XMmid_n nfet_01v8 16 4 2 5.43 $y 0 nbias_tail VSS mid_n
-mos XMtail nfet_01v8 16 4 2 15.15 $y 0 nbias_tail VSS tail
-mos XMdiode_tail nfet_01v8 16 4 1 24.87 $y 0 nbias_tail VSS nbias_tail
-mos XMmid_p nfet_01v8 16 4 2 30.3 $y 0 nbias_tail VSS mid_p
-mos XDtail_b nfet_01v8 16 4 1 40.02 $y 0 VSS VSS VSS
-tie $y {XDtail_a XMmid_n XMtail XMdiode_tail XMmid_p XDtail_b} [expr {$x_vss - 0.25}]
-set pad $dev(XMmid_n,pad)
-rect metal1 [expr {$dev(XMmid_n,col0) - 0.115}] [expr {$pad - 0.115}] [expr {$dev(XMmid_p,coln) + 0.115}] [expr {$pad + 0.115}]
+set x -1.71
+set row2 {}
+foreach {name drain} {
+    XDtail_a VSS
+    XMtail_a tail
+    XMmid_n_a mid_n
+    XMmid_p_a mid_p
+    XMdiode_tail nbias_tail
+    XMmid_p_b mid_p
+    XMmid_n_b mid_n
+    XMtail_b tail
+    XDtail_b VSS
+} {
+    set gate [expr {$drain eq "VSS" ? "VSS" : "nbias_tail"}]
+    mos $name nfet_01v8 16 4 1 $x $y 0 $gate VSS $drain
+    lappend row2 $name
+    set x $dev($name,x1)
+}
+tie $y $row2 [expr {$x_vss - 0.25}]
+set pad $dev(XMtail_a,pad)
+rect metal1 [expr {$dev(XMtail_a,col0) - 0.115}] [expr {$pad - 0.115}] [expr {$dev(XMtail_b,coln) + 0.115}] [expr {$pad + 0.115}]
 
-stub 12.0 $dev(XMmid_n,mid_n) $c23_midn
-stub 17.45 $dev(XMtail,tail) $c23_tail
-stub 34.0 $dev(XMmid_p,mid_p) $c23_midp
+# stubs kept clear of the pair's risers above
+stub 5.0 $dev(XMtail_a,tail) $c23_tail
+stub 12.0 $dev(XMmid_n_a,mid_n) $c23_midn
+stub 15.3 $dev(XMmid_p_a,mid_p) $c23_midp
+stub 30.0 $dev(XMmid_p_b,mid_p) $c23_midp
+stub 33.0 $dev(XMmid_n_b,mid_n) $c23_midn
+stub 39.0 $dev(XMtail_b,tail) $c23_tail
 gate_exit 6.5 $pad $c23_bias
 
 # row 3: lower pair, ABBA with dummies
@@ -261,9 +280,9 @@ foreach half {n_a p_a p_b n_b} {
     stub [expr {$dev($up,cx) - 1.0}] $dev($up,$net) $ytrack
 }
 
-track $c23_tail 16.28 27.17
-track $c23_midn 11.7 29.17
-track $c23_midp 21.71 [expr {44.5 + 0.25}]
+track $c23_tail 4.75 39.25
+track $c23_midn 11.75 33.25
+track $c23_midp 15.05 [expr {44.5 + 0.25}]
 track $c23_bias [expr {$x_tail - 0.25}] 6.8
 track $c34_vinn $x_port 28.3
 track $c34_vinp $x_port 24.8
@@ -301,10 +320,10 @@ set row6 {}
 foreach {name model w l gate source drain} {
     XMclamp_mirror pfet_01v8 0.42 0.15 en VDDA mirror
     XMpull_n pfet_01v8_lvt 5 4 pbias VDDA mirror
-    XMsw_tail pfet_01v8 2 0.15 en_b VDDA sw_tail
+    XMsw_tail pfet_01v8 2 0.15 on_b VDDA sw_tail
     XMcopy_tail pfet_01v8_lvt 8 4 pbias sw_tail nbias_tail
     XMcopy_sink pfet_01v8_lvt 8 4 pbias sw_sink nbias_sink
-    XMsw_sink pfet_01v8 2 0.15 en_b VDDA sw_sink
+    XMsw_sink pfet_01v8 2 0.15 on_b VDDA sw_sink
     XMpull_p pfet_01v8_lvt 5 4 pbias VDDA first
     XMclamp_first pfet_01v8 0.42 0.15 en VDDA first
 } {
@@ -335,7 +354,7 @@ foreach name {XMpull_n XMcopy_tail XMcopy_sink XMpull_p} {
     gate_exit $dev($name,cx) $dev($name,pad) $c67_pbias
 }
 foreach name {XMsw_tail XMsw_sink} {
-    gate_exit $dev($name,cx) $dev($name,pad) $c67_enb
+    gate_exit $dev($name,cx) $dev($name,pad) $c67_onb
 }
 foreach name {XMclamp_mirror XMclamp_first} {
     gate_exit $dev($name,cx) $dev($name,pad) $c67_en
@@ -374,7 +393,8 @@ gate_exit 22.5 $dev(XMsw_out_0,pad) $c67_enb
 gate_exit 38.5 $dev(XMout,pad) $c67_first
 
 track $c67_pbias $x_port [expr {$dev(XMpull_p,cx) + 0.3}]
-track $c67_enb [expr {$x_enb - 0.25}] [expr {$dev(XMsw_sink,cx) + 0.3}]
+track $c67_onb [expr {$x_onb - 0.25}] [expr {$dev(XMsw_sink,cx) + 0.3}]
+track $c67_enb $x_port 22.8
 track $c67_en $x_port [expr {$dev(XMclamp_first,cx) + 0.3}]
 track $c67_first [expr {$dev(XMpull_p,cx) + 0.75}] 38.8
 track $c67_src 34.1 36.75
@@ -385,8 +405,8 @@ spine $x_tail [expr {$c12_tail - 0.25}] [expr {$c56_tail + 0.25}]
 foreach y [list $c12_tail $c23_bias $c56_tail] { v23 $x_tail $y }
 spine $x_sink [expr {$c12_sink - 0.25}] [expr {$c56_sink + 0.25}]
 foreach y [list $c12_sink $c56_sink] { v23 $x_sink $y }
-spine $x_enb [expr {$c12_enb - 0.25}] [expr {$c67_enb + 0.25}]
-foreach y [list $c12_enb $c67_enb] { v23 $x_enb $y }
+spine $x_onb [expr {$c12_onb - 0.25}] [expr {$c67_onb + 0.25}]
+foreach y [list $c12_onb $c67_onb] { v23 $x_onb $y }
 spine $x_vout [expr {$c12_vout - 0.25}] [expr {$c67_vout + 0.25}]
 foreach y [list $c12_vout $c67_vout] { v23 $x_vout $y }
 
@@ -457,11 +477,12 @@ rect metal3 [expr {$rcx - 0.25}] [expr {$csy + 21.0 - 0.5}] [expr {$rcx + 0.25}]
 label_port VDDA metal3 [expr {$x_vdda - 0.5}] 93.0 [expr {$x_vdda + 0.5}] 94.0 1
 label_port VSS metal3 [expr {$x_vss - 0.5}] -2.0 [expr {$x_vss + 0.5}] -1.0 2
 label_port pbias metal2 $x_port [expr {$c67_pbias - 0.25}] [expr {$x_port + 0.5}] [expr {$c67_pbias + 0.25}] 3
-label_port en metal2 $x_port [expr {$c67_en - 0.25}] [expr {$x_port + 0.5}] [expr {$c67_en + 0.25}] 4
-label_port en_b metal3 [expr {$x_enb - 0.25}] 20.0 [expr {$x_enb + 0.25}] 21.0 5
-label_port vinp metal2 $x_port [expr {$c34_vinp - 0.25}] [expr {$x_port + 0.5}] [expr {$c34_vinp + 0.25}] 6
-label_port vinn metal2 $x_port [expr {$c34_vinn - 0.25}] [expr {$x_port + 0.5}] [expr {$c34_vinn + 0.25}] 7
-label_port vout metal3 [expr {$x_vout - 0.25}] 40.0 [expr {$x_vout + 0.25}] 41.0 8
+label_port on_b metal3 [expr {$x_onb - 0.25}] 20.0 [expr {$x_onb + 0.25}] 21.0 4
+label_port en metal2 $x_port [expr {$c67_en - 0.25}] [expr {$x_port + 0.5}] [expr {$c67_en + 0.25}] 5
+label_port en_b metal2 $x_port [expr {$c67_enb - 0.25}] [expr {$x_port + 0.5}] [expr {$c67_enb + 0.25}] 6
+label_port vinp metal2 $x_port [expr {$c34_vinp - 0.25}] [expr {$x_port + 0.5}] [expr {$c34_vinp + 0.25}] 7
+label_port vinn metal2 $x_port [expr {$c34_vinn - 0.25}] [expr {$x_port + 0.5}] [expr {$c34_vinn + 0.25}] 8
+label_port vout metal3 [expr {$x_vout - 0.25}] 40.0 [expr {$x_vout + 0.25}] 41.0 9
 
 select top cell
 file mkdir build/gds

@@ -7,18 +7,19 @@ E {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -340 0 0 {name=p3 lab=pbias}
-C {ipin.sym} -400 -310 0 0 {name=p4 lab=en}
-C {ipin.sym} -400 -280 0 0 {name=p5 lab=en_b}
-C {ipin.sym} -400 -250 0 0 {name=p6 lab=vinp}
-C {ipin.sym} -400 -220 0 0 {name=p7 lab=vinn}
-C {opin.sym} -400 -190 0 0 {name=p8 lab=vout}
+C {ipin.sym} -400 -310 0 0 {name=p4 lab=on_b}
+C {ipin.sym} -400 -280 0 0 {name=p5 lab=en}
+C {ipin.sym} -400 -250 0 0 {name=p6 lab=en_b}
+C {ipin.sym} -400 -220 0 0 {name=p7 lab=vinp}
+C {ipin.sym} -400 -190 0 0 {name=p8 lab=vinn}
+C {opin.sym} -400 -160 0 0 {name=p9 lab=vout}
 T {bias copies} 0 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=Msw_tail L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDDA}
-C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=en_b}
+C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=on_b}
 C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=sw_tail}
 C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=VDDA}
-T {standard-Vth switch, off in power-down} 60 -440 0 0 0.2 0.2 {}
+T {standard-Vth switch, on with on_b so that the bias settles while the line is still clamped} 60 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=Mcopy_tail L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l5 lab=sw_tail}
 C {lab_pin.sym} -20 -200 0 0 {name=l6 lab=pbias}
@@ -33,13 +34,13 @@ C {lab_pin.sym} 20 0 0 1 {name=l12 lab=VSS}
 T {half of Mtail} 60 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=Mclamp_tail L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l13 lab=nbias_tail}
-C {lab_pin.sym} -20 200 0 0 {name=l14 lab=en_b}
+C {lab_pin.sym} -20 200 0 0 {name=l14 lab=on_b}
 C {lab_pin.sym} 20 230 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l16 lab=VSS}
 T {minimum, holds the tail off in power-down} 60 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=Msw_sink L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -430 0 1 {name=l17 lab=VDDA}
-C {lab_pin.sym} 280 -400 0 0 {name=l18 lab=en_b}
+C {lab_pin.sym} 280 -400 0 0 {name=l18 lab=on_b}
 C {lab_pin.sym} 320 -370 0 1 {name=l19 lab=sw_sink}
 C {lab_pin.sym} 320 -400 0 1 {name=l20 lab=VDDA}
 T {as Msw_tail} 360 -440 0 0 0.2 0.2 {}
@@ -57,7 +58,7 @@ C {lab_pin.sym} 320 0 0 1 {name=l28 lab=VSS}
 T {one finger of Msink} 360 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=Mclamp_sink L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l29 lab=nbias_sink}
-C {lab_pin.sym} 280 200 0 0 {name=l30 lab=en_b}
+C {lab_pin.sym} 280 200 0 0 {name=l30 lab=on_b}
 C {lab_pin.sym} 320 230 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 320 200 0 1 {name=l32 lab=VSS}
 T {minimum, holds the sink off in power-down} 360 160 0 0 0.2 0.2 {}

@@ -22,6 +22,7 @@ C {iopin.sym} -400 -40 0 0 {name=p15 lab=ncore}
 C {iopin.sym} -400 0 0 0 {name=p16 lab=nbias}
 C {iopin.sym} -400 40 0 0 {name=p17 lab=vcas}
 C {iopin.sym} -400 80 0 0 {name=p18 lab=vline}
+C {opin.sym} -400 120 0 0 {name=p19 lab=on_b}
 T {M9, M19, M29 and M39 pull one latch node to vdda while vddd is down, so vdda coming up first finds the macro off
 and draws no crowbar current. each output inverter reads the pulled node, because the other one floats in that state.} -40 -200 0 0 0.25 0.25 {}
 T {pd to vdda} -40 -100 0 0 0.3 0.3 {}
