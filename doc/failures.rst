@@ -254,3 +254,13 @@ Icarus refused to elaborate the sequencer bench with ``force`` on the model's ``
 variable driven by a continuous assignment. The bench forces the model's detector state ``held``
 low instead, and forces it back high before releasing it, so that ``ref_ok`` falls and rises at the
 bench's exact times.
+
+Fault patch after the tail row was redrawn
+------------------------------------------
+
+Once the tail, the midpoint sinks and the tail diode were drawn as one-finger devices in common
+centroid, ``tests/faults/cc_inverting_midpoint.patch`` no longer applied (``git apply --check``),
+since its context held the old extents of the mid_n and mid_p channel tracks. The patch was made
+again on the new script with the same slip, the mid_n track carried out to the capacitor's riser
+and the mid_p track cut short after its last stub. Applied in a copy of the project with ``make
+netlists layout``, it reads 13.9 degrees loaded and 7.9 unloaded on the loop bench at tt.
