@@ -323,14 +323,16 @@ module seq_tb;
         start = $realtime;
         vdda = VDDA_DIP;
 
-        #0.001;
-        check(ref_ok === 1'b0 && fall_at[REF_OK] == start, "ref_ok did not fall with VDDA");
+        // the monitor answers one comparator delay after VDDA crosses its trip
+        #(dut.MONITOR_DELAY_NS + 0.001);
+        check(ref_ok === 1'b0 && fall_at[REF_OK] == start + dut.MONITOR_DELAY_NS,
+              "ref_ok did not fall one monitor delay after VDDA");
         check(ready === 1'b0, "ready stayed high after ref_ok fell");
         if (was_high[READY])
             check(fall_at[READY] == fall_at[REF_OK],
                   $sformatf("ready fell at %.3f ns, ref_ok at %.3f ns", fall_at[READY], fall_at[REF_OK]));
 
-        #(width - 0.001);
+        #(width - dut.MONITOR_DELAY_NS - 0.001);
         vdda = VDDA_ON;
         check(rises[READY] == base[READY], "ready rose during the dip");
 
