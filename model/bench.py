@@ -102,6 +102,9 @@ def main():
     values.update(parameters.monitor_parameters(log))
     simulate("pd", deck("benches/pd.sp", header, netlist), folder, "pd.dat")
     values.update(parameters.power_down_parameters(table("pd.dat")))
+    simulate("psrr", deck("benches/psrr.sp", header, netlist), folder, "psrr.dat")
+    values.update(parameters.supply_parameters(table("psrr.dat"), values["VREF_V"]))
+    values["SUPPLY_V"] = vdda
 
     # one wake of the whole macro on transistors, which also gives the quiescent current
     simulate("wake", deck("benches/wake.sp", header, netlist, WAKE_RUN), folder, "wake.dat")

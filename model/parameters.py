@@ -27,7 +27,8 @@ NAMES = {
     "IOUT_UA": "bank", "BANK_DELAY_NS": "bank", "BANK_TAU_NS": "bank", "BANK_SUPPLY_UA": "bank",
     "BUFFER_DELAY_NS": "wake", "SLEW_UP_V_US": "step", "SLEW_DOWN_V_US": "step",
     "CROSSOVER_MHZ": "loop", "PHASE_MARGIN_DEG": "loop",
-    "TRIP_V": "monitor", "RELEASE_V": "monitor",
+    "TRIP_V": "monitor", "RELEASE_V": "monitor", "MONITOR_DELAY_NS": "monitor",
+    "SUPPLY_V": "corner", "LINE_PCT_PER_V": "psrr", "IOUT_PCT_PER_V": "psrr",
     "IPD_UA": "pd", "IQ_UA": "wake",
 }
 
@@ -141,7 +142,32 @@ def monitor_parameters(log):
     trip, release = printed(log, "trip_v"), printed(log, "release_v")
     if not trip < release:
         raise MeasureError("the monitor releases below its trip level")
-    return {"TRIP_V": trip, "RELEASE_V": release}
+    delay = printed(log, "response_ns")
+    if delay <= 0:
+        raise MeasureError("the monitor answers before VDDA crosses its trip")
+    return {"TRIP_V": trip, "RELEASE_V": release, "MONITOR_DELAY_NS": delay}
+
+
+def supply_parameters(table, vref):
+    """Signed change of the line and of the mean output current per volt of VDDA, in %.
+
+    Both come from the first point of the psrr bench's AC sweep, far below every pole of the bias
+    network. A line that rises with VDDA gives a positive figure, and so does an output that sinks
+    more, since ngspice signs both the small-signal and the settled column current alike.
+    """
+    frequency = column(table, "frequency")
+    if frequency[0] > 100.0:
+        raise MeasureError(f"the sweep starts at {frequency[0]:g} Hz, too high for a dc slope")
+    if vref <= 0:
+        raise MeasureError("vref is not positive")
+    changes = []
+    for index in range(OUTPUTS):
+        steady = column(table, f"iout{index}_dc")[0]
+        if steady == 0:
+            raise MeasureError(f"output {index} sinks no current")
+        changes.append(100 * column(table, f"iout{index}_re")[0] / steady)
+    return {"LINE_PCT_PER_V": 100 * column(table, "line_re")[0] / vref,
+            "IOUT_PCT_PER_V": float(np.mean(changes))}
 
 
 def power_down_parameters(table):

@@ -132,16 +132,46 @@ def test_wake_buffer_delay_of_a_dead_line_fails():
         parameters.wake_buffer_delay(table, 3.0)
 
 
+def psrr_table(line=0.004, changes=(-1e-8,) * 8, start=10.0):
+    frequency = np.logspace(np.log10(start), 8, 121)
+    table = {"frequency": frequency, "line_re": line / (1 + frequency / 1e5), "line_im": np.zeros_like(frequency)}
+    for index, change in enumerate(changes):
+        table[f"iout{index}_re"] = change / (1 + frequency / 1e5)
+        table[f"iout{index}_im"] = np.zeros_like(frequency)
+        table[f"iout{index}_dc"] = np.full_like(frequency, -10e-6)
+    return table
+
+
+def test_supply_parameters_known_answer_and_sign():
+    figures = parameters.supply_parameters(psrr_table(line=-0.004, changes=(-2e-8,) * 4 + (-4e-8,) * 4), 0.8)
+    assert figures["LINE_PCT_PER_V"] == pytest.approx(-0.5, rel=1e-3)
+    assert figures["IOUT_PCT_PER_V"] == pytest.approx(0.3, rel=1e-3)
+
+
+def test_supply_parameters_output_that_sinks_less():
+    figures = parameters.supply_parameters(psrr_table(changes=(3e-8,) * 8), 1.0)
+    assert figures["IOUT_PCT_PER_V"] == pytest.approx(-0.3, rel=1e-3)
+    assert figures["LINE_PCT_PER_V"] == pytest.approx(0.4, rel=1e-3)
+
+
+def test_supply_parameters_need_a_low_start():
+    with pytest.raises(MeasureError):
+        parameters.supply_parameters(psrr_table(start=1e3), 1.0)
+
+
 # monitor log and power-down
 
 def test_monitor_parameters_read_the_log():
-    log = "Doing analysis\ntrip_v              =  1.515992e+00\nrelease_v = 1.547392e+00\n"
+    log = "Doing analysis\ntrip_v              =  1.515992e+00\nrelease_v = 1.547392e+00\nresponse_ns = 12.5\n"
     figures = parameters.monitor_parameters(log)
-    assert figures == {"TRIP_V": pytest.approx(1.515992), "RELEASE_V": pytest.approx(1.547392)}
+    assert figures == {"TRIP_V": pytest.approx(1.515992), "RELEASE_V": pytest.approx(1.547392),
+                       "MONITOR_DELAY_NS": pytest.approx(12.5)}
 
 
 @pytest.mark.parametrize("log", ["trip_v = 1.5\n", "trip_v = 1.5\nrelease_v = failed\n",
-                                 "trip_v = 1.5\nrelease_v = 1.4\n", "trip_v = 1.5\ntrip_v = 1.5\nrelease_v = 1.6\n"])
+                                 "trip_v = 1.5\nrelease_v = 1.4\nresponse_ns = 10\n",
+                                 "trip_v = 1.5\ntrip_v = 1.5\nrelease_v = 1.6\nresponse_ns = 10\n",
+                                 "trip_v = 1.5\nrelease_v = 1.6\n", "trip_v = 1.5\nrelease_v = 1.6\nresponse_ns = -3\n"])
 def test_monitor_parameters_reject_bad_logs(log):
     with pytest.raises(MeasureError):
         parameters.monitor_parameters(log)

@@ -38,7 +38,7 @@ rises at the midpoint current over Cc (2.3 to 5.1 V/us over the corners).
 | pd | VDDD | in | power-down, high = off; gates the clock and resets the sequencer |
 | en | VDDD | in | wake request; turns the reference and mirror on at once, with no clock latency |
 | clk | VDDD | in | 10 MHz |
-| count[5:0] | VDDD | in | clock cycles from buffer enable to `ready`; 0 behaves as 1 |
+| count[5:0] | VDDD | in | clock cycles from buffer enable to `ready`; counts below 8 act as 8 |
 | ready | VDDD | out | every output valid |
 | iout0 to iout7 | VDDA | out | 10 uA sinks into the columns |
 | vline | VDDA | out | buffered bias line, 1.0 V at typical |
@@ -124,10 +124,11 @@ sinks up to 23 to 40 uA for about 0.2 us before it settles (the spike in the plo
 to about 1.6 V. A column that must not see this current must wait for `ready`.
 
 `en` low or `pd` high resets the sequencer at once and returns every control to its power-down
-state. If `ref_ok` falls, `ready` falls with it through a single gate, and the sequencer clears
-`stup_rel` and `buf_en` once its synchroniser has seen the low, a few clock edges later, and waits
-for `ref_ok` again. Every
-control moves once in a wake.
+state. If `ref_ok` falls, however briefly, `ready` falls with it through a single gate, and the same
+low resets the `ref_ok` synchroniser and the ready flop at once. `stup_rel` and `buf_en` fall on the
+next clock edge, and the whole sequence runs again: three synchronised samples of `ref_ok`, the
+release, and `count` cycles. A `ref_ok` low that lies between two clock edges therefore still
+restarts the wake. Every control moves once in a wake.
 
 ## Power-down
 
