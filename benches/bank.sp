@@ -15,8 +15,8 @@ vbufen bufen_drive 0 0
 rbufen bufen_drive buf_en 1k
 
 * blocks
-xref vdda 0 on arm pbias ncore vref det menbias_ref
-xmirror vdda 0 pbias nbias vcas iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 menbias_mirror
+xref vdda 0 on arm pbias ncore vref det pcas menbias_ref
+xmirror vdda 0 pbias nbias vcas iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 pcas menbias_mirror
 xswitch vdda vddd 0 pd en stup_rel buf_en det ref_ok on arm buf_on buf_on_b pbias ncore nbias vcas
 + vline on_b menbias_pdsw
 cline vline 0 20p

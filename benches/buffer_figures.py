@@ -85,15 +85,6 @@ def line_loop_figures(table):
     return {"ugf_mhz": crossover, "pm_deg": margin}
 
 
-def rejection_curve(table):
-    """Frequency and rejection in dB of VDDA at the line, positive when the line moves less."""
-    frequency = column(table, "frequency")
-    magnitude = np.hypot(column(table, "line_re"), column(table, "line_im"))
-    if np.any(magnitude <= 0):
-        raise MeasureError("the line has no response to the supply")
-    return frequency, -20 * np.log10(magnitude)
-
-
 def noise_spectrum(table):
     """Frequency and output noise density of the line in V/sqrt(Hz)."""
     frequency = column(table, "frequency")

@@ -3,7 +3,7 @@ buffer follower dc sweeps on the line, around vref and over 0.8 to 1.25 V
 .include spice/loads.spice
 
 vdda VDDA 0 {vdd}
-xref VDDA 0 VDDA VDDA pbias ncore vref det menbias_ref
+xref VDDA 0 VDDA VDDA pbias ncore vref det pcas menbias_ref
 
 vsrc src 0 1.0
 xrsrc src vinp 0 sky130_fd_pr__res_high_po_0p35 L=100 mult=1

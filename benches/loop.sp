@@ -5,13 +5,13 @@ buffer loop gain with and without the line
 vdda VDDA 0 {vdd}
 
 * loaded follower
-xref1 VDDA 0 VDDA VDDA pbias1 ncore1 vref1 det1 menbias_ref
+xref1 VDDA 0 VDDA VDDA pbias1 ncore1 vref1 det1 pcas1 menbias_ref
 xbuf1 VDDA 0 pbias1 0 VDDA 0 vref1 fb1 out_loaded menbias_buffer
 vprobe1 fb1 out_loaded dc 0 ac 1
 xline out_loaded line1d 0 line_load
 
 * unloaded follower
-xref2 VDDA 0 VDDA VDDA pbias2 ncore2 vref2 det2 menbias_ref
+xref2 VDDA 0 VDDA VDDA pbias2 ncore2 vref2 det2 pcas2 menbias_ref
 xbuf2 VDDA 0 pbias2 0 VDDA 0 vref2 fb2 out_unloaded menbias_buffer
 vprobe2 fb2 out_unloaded dc 0 ac 1
 

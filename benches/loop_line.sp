@@ -2,7 +2,7 @@ buffer loop gain on a line of cline in four 50 ohm sections
 .param vdd=1.8 cline=20p
 
 vdda VDDA 0 {vdd}
-xref VDDA 0 VDDA VDDA pbias ncore vref det menbias_ref
+xref VDDA 0 VDDA VDDA pbias ncore vref det pcas menbias_ref
 xbuf VDDA 0 pbias 0 VDDA 0 vref fb out menbias_buffer
 vprobe fb out dc 0 ac 1
 

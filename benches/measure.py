@@ -5,9 +5,9 @@ import os
 import sys
 
 from bank_figures import bank_figures, column_ramp, compliance_figures, power_down_currents
-from buffer_figures import (follow_error_mv, line_loop_figures, loop_figures, overshoot_pct, rejection_curve,
-                            step_settle_times)
+from buffer_figures import (follow_error_mv, line_loop_figures, loop_figures, overshoot_pct, step_settle_times)
 from macro_figures import mode_figures, sag_figures, startup_times, wake_figures
+from psrr_figures import psrr_lines
 from supply_figures import supply_figures
 from waveforms import MeasureError, column, log_interpolate, read_table, reference_running
 
@@ -46,9 +46,7 @@ def bench_lines(bench, folder):
     if bench == "loop_line":
         return list(line_loop_figures(table("loop_line.dat")).items())
     if bench == "psrr":
-        frequency, rejection = rejection_curve(table("psrr.dat"))
-        return [("psrr_1khz_db", log_interpolate(frequency, rejection, 1e3)),
-                ("psrr_1mhz_db", log_interpolate(frequency, rejection, 1e6))]
+        return psrr_lines(table("psrr.dat"))
     if bench == "iout_vcol":
         return list(compliance_figures(*column_ramp(table("iout_vcol.dat"))).items())
     if bench == "ring":

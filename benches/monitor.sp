@@ -1,9 +1,11 @@
-monitor: VDDA supply monitor, VDDA ramped slowly down and back up with the reference on
-.param vdd=1.8 vddd=1.8 vlow=1.2
+monitor: VDDA supply monitor, trip and release on a slow ramp, then its response to a step 20 mV below the trip
+.param vdd=1.8 vddd=1.8 vlow=1.2 vstep=1.5 edge=10n
 .include spice/loads.spice
 
-* VDDA holds at vdd, falls to vlow in 60 us and comes back in 60 us, under 12 mV/us
-vdda vdda 0 pwl(0 {vdd} 5u {vdd} 65u {vlow} 70u {vlow} 130u {vdd} 140u {vdd})
+* first run: VDDA holds at vdd, falls to vlow in 60 us and comes back in 60 us, under 12 mV/us
+* second run: VDDA steps to vstep, 20 mV below the trip of the first run, with 10 ns edges
+vramp ramp 0 pwl(0 {vdd} 5u {vdd} 65u {vlow} 70u {vlow} 130u {vdd} 140u {vdd})
+vstep vdda ramp pwl(0 0 145u 0 {145u + edge} {vstep - vdd} 148u {vstep - vdd} {148u + edge} 0)
 vddd vddd 0 {vddd}
 
 * en high throughout, start-up never released
@@ -17,8 +19,8 @@ vbufen bufen_drive 0 0
 rbufen bufen_drive buf_en 1k
 
 * blocks
-xref vdda 0 on arm pbias ncore vref det menbias_ref
-xmirror vdda 0 pbias nbias vcas iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 menbias_mirror
+xref vdda 0 on arm pbias ncore vref det pcas menbias_ref
+xmirror vdda 0 pbias nbias vcas iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 pcas menbias_mirror
 xswitch vdda vddd 0 pd en stup_rel buf_en det ref_ok on arm buf_on buf_on_b pbias ncore nbias vcas
 + vline on_b menbias_pdsw
 cline vline 0 20p
@@ -39,5 +41,14 @@ save v(vdda) v(det)
 tran 10n 140u 0 20n
 meas tran trip_v find v(vdda) when v(det)=0.7 fall=1
 meas tran release_v find v(vdda) when v(det)=0.7 rise=1 from=5u
+let step_level = trip_v - 0.02
+alterparam vstep = $&step_level
+set trip_level = $&trip_v
+reset
+tran 0.1n 150u 144u 1n
+meas tran trip_time_s when v(vdda)=$trip_level fall=1 from=144u
+meas tran det_fall_s when v(det)=0.7 fall=1 from=144u
+let response_ns = 1e9*(det_fall_s - trip_time_s)
+echo "response_ns = $&response_ns"
 .endc
 .end

@@ -3,7 +3,7 @@ buffer offset and line noise at the far end
 .include spice/loads.spice
 
 vdda VDDA 0 {vdd}
-xref VDDA 0 VDDA VDDA pbias ncore vref det menbias_ref
+xref VDDA 0 VDDA VDDA pbias ncore vref det pcas menbias_ref
 xbuf VDDA 0 pbias 0 VDDA 0 vref vout vout menbias_buffer
 xline vout line 0 line_load
 

@@ -5,13 +5,13 @@ buffer closed-loop 10 mV step with and without the line
 vdda VDDA 0 {vdd}
 
 * loaded follower
-xref1 VDDA 0 VDDA VDDA pbias1 ncore1 vref1 det1 menbias_ref
+xref1 VDDA 0 VDDA VDDA pbias1 ncore1 vref1 det1 pcas1 menbias_ref
 vstep1 vin1 vref1 pwl(0 0 1u 0 1.001u 10m)
 xbuf1 VDDA 0 pbias1 0 VDDA 0 vin1 out_loaded out_loaded menbias_buffer
 xline out_loaded line1d 0 line_load
 
 * unloaded follower
-xref2 VDDA 0 VDDA VDDA pbias2 ncore2 vref2 det2 menbias_ref
+xref2 VDDA 0 VDDA VDDA pbias2 ncore2 vref2 det2 pcas2 menbias_ref
 vstep2 vin2 vref2 pwl(0 0 1u 0 1.001u 10m)
 xbuf2 VDDA 0 pbias2 0 VDDA 0 vin2 out_unloaded out_unloaded menbias_buffer
 

@@ -13,7 +13,7 @@ rpd pd_drive pd 1k
 vrelease release_drive 0 pwl(0 0 0.1u 0 0.101u {vddd})
 rstup release_drive stup_rel 1k
 rbufen release_drive buf_en 1k
-xref VDDA 0 on arm pbias ncore vref det menbias_ref
+xref VDDA 0 on arm pbias ncore vref det pcas menbias_ref
 xswitch VDDA VDDD 0 pd en stup_rel buf_en det ref_ok on arm buf_on buf_on_b pbias ncore nbias vcas
 + vout on_b menbias_pdsw
 

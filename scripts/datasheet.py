@@ -16,6 +16,7 @@ import bank_figures  # noqa: E402
 import buffer_figures  # noqa: E402
 import macro_figures  # noqa: E402
 import measure  # noqa: E402
+import psrr_figures  # noqa: E402
 import supply_figures  # noqa: E402
 import waveforms  # noqa: E402
 
@@ -169,7 +170,7 @@ def plot_noise_psrr(runs, doc):
         report(f"noise_{frequency_label(frequency[0])}_to_{frequency_label(frequency[-1])}_uv", corner,
                buffer_figures.integrated_noise(frequency, density) * 1e6, "uV rms")
 
-        frequency, rejection = buffer_figures.rejection_curve(run_table(runs, "psrr", corner, "psrr.dat"))
+        frequency, rejection = psrr_figures.rejection_curve(run_table(runs, "psrr", corner, "psrr.dat"))
         rejection_axis.semilogx(frequency, rejection, color=COLORS[corner])
         for at in PSRR_FREQUENCIES_HZ:
             report(f"psrr_{frequency_label(at)}_db", corner, waveforms.log_interpolate(frequency, rejection, at), "dB")

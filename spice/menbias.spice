@@ -2,14 +2,17 @@
 
 .subckt menbias_analog VDDA VDDD VSS pd en stup_rel buf_en ref_ok iout0 iout1 iout2 iout3 iout4 iout5
 + iout6 iout7 vline
-xref VDDA VSS on arm pbias ncore vref det menbias_ref
-xmirror VDDA VSS pbias nbias vcas iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 menbias_mirror
+xref VDDA VSS on arm pbias ncore vref det pcas menbias_ref
+xmirror VDDA VSS pbias nbias vcas iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 pcas menbias_mirror
 xbuffer VDDA VSS pbias on_b buf_on buf_on_b vref vline vline menbias_buffer
 xswitch VDDA VDDD VSS pd en stup_rel buf_en det ref_ok on arm buf_on buf_on_b pbias ncore nbias vcas
 + vline on_b menbias_pdsw
 
 * wire estimates between blocks
-cw_pbias pbias VSS 60f
+* pbias runs over a vdda strap, so that most of its wire capacitance is to vdda
+cw_pbias pbias VSS 15f
+cw_pbias_vdda pbias VDDA 45f
+cw_pcas pcas VSS 10f
 cw_vref vref VSS 15f
 cw_vline vline VSS 30f
 cw_on on VSS 10f

@@ -5,7 +5,7 @@ import pytest
 
 import buffer_figures
 import waveforms
-from tables import exponential, line_loop_table, supply_table, two_pole
+from tables import exponential, line_loop_table, two_pole
 
 
 def step_table(rise_tau, fall_tau, follow=1.0):
@@ -114,20 +114,6 @@ def test_line_loop_margin_known_answer():
 def test_line_loop_with_inverted_feedback_fails():
     with pytest.raises(waveforms.MeasureError):
         buffer_figures.line_loop_figures(line_loop_table(sign=-1))
-
-
-def test_rejection_known_answer_and_sign():
-    frequency, rejection = buffer_figures.rejection_curve(supply_table(np.logspace(1, 8, 141)))
-    low = waveforms.log_interpolate(frequency, rejection, 1e3)
-    high = waveforms.log_interpolate(frequency, rejection, 1e6)
-    assert low == pytest.approx(80 - 10 * math.log10(1.01), abs=0.05)
-    assert high == pytest.approx(40 - 10 * math.log10(1.0001), abs=0.05)
-
-
-def test_rejection_outside_the_sweep_fails():
-    frequency, rejection = buffer_figures.rejection_curve(supply_table(np.logspace(4, 8, 81)))
-    with pytest.raises(waveforms.MeasureError):
-        waveforms.log_interpolate(frequency, rejection, 1e3)
 
 
 def test_white_noise_known_answer():

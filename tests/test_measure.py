@@ -37,13 +37,11 @@ def test_line_loop_command_without_its_file_fails(tmp_path):
     assert "pm_deg" not in result.stdout
 
 
-def test_rejection_command_prints_both_frequencies(tmp_path):
+def test_rejection_command_without_output_currents_fails(tmp_path):
     write(tmp_path / "psrr.dat", supply_table(np.logspace(1, 8, 141)))
     result = subprocess.run([sys.executable, measure.__file__, "psrr", str(tmp_path)], capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(lines["psrr_1khz_db"]) == pytest.approx(80, abs=0.1)
-    assert float(lines["psrr_1mhz_db"]) == pytest.approx(40, abs=0.1)
+    assert result.returncode != 0
+    assert "line_db_1k" not in result.stdout
 
 
 def test_count_command_prints_the_margin_of_each_wake(tmp_path):

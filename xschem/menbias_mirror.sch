@@ -19,13 +19,13 @@ C {iopin.sym} -400 -70 0 0 {name=p12 lab=iout6}
 C {iopin.sym} -400 -40 0 0 {name=p13 lab=iout7}
 T {input and cascode bias} 0 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=M1 L=4 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 -370 0 1 {name=l1 lab=nbias}
+C {lab_pin.sym} 20 -370 0 1 {name=l1 lab=m1d}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=pbias}
 C {lab_pin.sym} 20 -430 0 1 {name=l3 lab=VDDA}
 C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=VDDA}
 T {pbias unit copy, 10 uA} 60 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=M2 L=4 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 220 -370 0 1 {name=l5 lab=vcas}
+C {lab_pin.sym} 220 -370 0 1 {name=l5 lab=m2d}
 C {lab_pin.sym} 180 -400 0 0 {name=l6 lab=pbias}
 C {lab_pin.sym} 220 -430 0 1 {name=l7 lab=VDDA}
 C {lab_pin.sym} 220 -400 0 1 {name=l8 lab=VDDA}
@@ -153,3 +153,18 @@ C {capa.sym} 2400 -200 0 0 {name=CW2 m=1 value=40f footprint=1206 device="wire e
 C {lab_pin.sym} 2400 -230 0 1 {name=l87 lab=vcas}
 C {lab_pin.sym} 2400 -170 0 1 {name=l88 lab=VSS}
 T {gate line across eight outputs} 2440 -240 0 0 0.2 0.2 {}
+T {copy cascodes from the reference's pcas} 2600 -680 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -600 0 0 {name=M6 L=4 W=160 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2620 -570 0 1 {name=l89 lab=nbias}
+C {lab_pin.sym} 2580 -600 0 0 {name=l90 lab=pcas}
+C {lab_pin.sym} 2620 -630 0 1 {name=l91 lab=m1d}
+C {lab_pin.sym} 2620 -600 0 1 {name=l92 lab=VDDA}
+T {as XMcas3 of the reference, so that XM1 sees the drain voltage of the core's XM3} 2660 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -400 0 0 {name=M7 L=4 W=80 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2620 -370 0 1 {name=l93 lab=vcas}
+C {lab_pin.sym} 2580 -400 0 0 {name=l94 lab=pcas}
+C {lab_pin.sym} 2620 -430 0 1 {name=l95 lab=m2d}
+C {lab_pin.sym} 2620 -400 0 1 {name=l96 lab=VDDA}
+T {half of XM6; at the hot 1.62 V corners it runs out of headroom under vcas,
+which then sits a few mV low and moves the cascodes only} 2660 -440 0 0 0.2 0.2 {}
+C {iopin.sym} -400 -10 0 0 {name=p14 lab=pcas}
