@@ -15,28 +15,28 @@ devices' gm well above the pair's, which damps the loop through Cc without degen
         VDDD                                      VDDA
          |                                         |
  clk --> menbias_seq ---- stup_rel, buf_en ----> menbias_pdsw ---- clamps on pbias, ncore, nbias, vcas, vline
- en  -->  (clock gated by pd)                    (level shifters; on, arm, buf_on)
+ en  -->  (clock gated by pd)                    (level shifters; on, on_b, arm, buf_on)
  pd  -->                  <------- ref_ok -------    | on, arm         ^ det
  count[5:0] --> ready                                v                 |
-                                          menbias_ref (beta multiplier, detector, injector)
-                                            | pbias                      | vref = I x Rline
-                                            v                            v
-                                      menbias_mirror               menbias_buffer --> vline
-                                        iout[0..7]                  (20 pF, 4 x 50 ohm)
-                                  (5 pF columns, 0.5 to 1.5 V)
+                                 menbias_ref (cascoded beta multiplier, detector, injector,
+                                   | pbias, pcas       VDDA monitor, line branch) | vref = I x Rline
+                                   v                                            v
+                             menbias_mirror                 on_b, buf_on --> menbias_buffer --> vline
+                               iout[0..7]                                     (20 pF, 4 x 50 ohm)
+                         (5 pF columns, 0.5 to 1.5 V)
 ```
 
 ## Blocks
 
 | Block | Source | Function |
 |---|---|---|
-| Reference | `xschem/menbias_ref.sch` | beta multiplier on res_high_po (K = 8, core near weak inversion), injector armed by `arm`, a detector of the core's own current with hysteresis, a VDDA monitor with hysteresis and a falling-supply detector, `det` high when both are good, PMOS copy into a 100 kohm res_high_po giving vref |
-| Mirror bank | `xschem/menbias_mirror.sch` | low-voltage cascoded NMOS mirror, 1:1 into eight outputs, each output device its own instance |
-| Buffer | `xschem/menbias_buffer.sch` | self-cascode pair on one tail with midpoint sinks, pfet_01v8_lvt load and output device, Cc from vout to the non-inverting midpoint, snubber on vout, standard-Vth switches off in power-down |
+| Reference | `xschem/menbias_ref.sch` | beta multiplier on res_high_po (K = 8, core near weak inversion) with both mirrors cascoded from its own low-voltage biases (`pcas` for the PMOS side), one NMOS cascode shared by the eight M2, injector armed by `arm`, a detector of the core's own current with hysteresis, a VDDA level monitor (a comparator of a VDDA-referred diode against a vref tap) with hysteresis, `det` high when both are good, and a line branch of its own (cascoded NMOS copy of ncore into a PMOS diode, PMOS output device and cascode near weak inversion) into a res_high_po giving vref |
+| Mirror bank | `xschem/menbias_mirror.sch` | low-voltage cascoded NMOS mirror, 1:1 into eight outputs, each output device its own instance, fed by PMOS copies of pbias cascoded from `pcas` |
+| Buffer | `xschem/menbias_buffer.sch` | self-cascode pair on one tail with midpoint sinks, pfet_01v8_lvt load and output device, Cc from vout to the non-inverting midpoint, snubber on vout, standard-Vth switches off in power-down; the bias branches start with `on` (through `on_b`) while the line is clamped, and `buf_en` releases the pair and the output stage |
 | Power-down switches | `xschem/menbias_pdsw.sch` | cross-coupled level shifters between VDDD and VDDA, clamps, `arm` = en and not pd and not stup_rel |
 | Analog top | `spice/menbias.spice` | `menbias_analog` with the wire estimates between blocks, and `menbias` with the sequencer |
-| Sequencer | `rtl/menbias_seq.sv` | synchronisers, clock gate on `pd`, `stup_rel` and `buf_en` once `ref_ok` has held for three samples, `ready` after `count` cycles and low at once with `ref_ok` |
-| Sequencer flow | `flow/` | the stock OpenROAD flow on sky130hd at the slow and fast corners with a 5% derate, the clock gate alone at the `clk` pin, run by `flow/run.sh` |
+| Sequencer | `rtl/menbias_seq.sv` | synchronisers, clock gate on `pd`, `stup_rel` and `buf_en` once `ref_ok` has held for three samples, `ready` after `count` cycles (at least 8) and low at once with `ref_ok`; `ref_ok` low resets its synchroniser and the ready flop at once, so the sequence reruns |
+| Sequencer flow | `flow/` | the stock OpenROAD flow on sky130hd at the slow and fast corners with a 5% derate, the clock gate alone at the `clk` pin, pin metal carried to the die edge and checked with the kit's pin-label deck, run by `flow/run.sh` |
 | Real-number model | `model/menbias.sv` | the macro's wake in equations, with the RTL sequencer inside; parameters from the block benches at each corner (`model/bench.py`) |
 | Sequencer in ngspice | `build/menbias_seq.spice` | generated by `make seq`: the routed cells of the flow, taps included, typed out on VDDD by `scripts/seq_netlist.py` |
 
@@ -49,7 +49,7 @@ devices' gm well above the pair's, which damps the loop through Cc without degen
 | pd | VDDD | in | power-down, high = off |
 | en | VDDD | in | wake request |
 | clk | VDDD | in | 10 MHz |
-| count[5:0] | VDDD | in | cycles from buffer enable to `ready` (16 in the datasheet and the benches) |
+| count[5:0] | VDDD | in | cycles from buffer enable to `ready` (16 in the datasheet and the benches); counts below 8 act as 8 |
 | ready | VDDD | out | every output valid |
 | iout0 to iout7 | VDDA | out | 10 uA sinks into columns held at 0.5 to 1.5 V |
 | vline | VDDA | out | 1.0 V line at typical, 20 pF in four 50 ohm sections |
