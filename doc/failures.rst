@@ -264,3 +264,77 @@ since its context held the old extents of the mid_n and mid_p channel tracks. Th
 again on the new script with the same slip, the mid_n track carried out to the capacitor's riser
 and the mid_p track cut short after its last stub. Applied in a copy of the project with ``make
 netlists layout``, it reads 13.9 degrees loaded and 7.9 unloaded on the loop bench at tt.
+
+Injector stacks sharing a node
+------------------------------
+
+In the first cascoded core the injectors of pbias and pcas shared the node above their common
+core_okb device. While `arm` was high their two gates joined pbias to pcas, and 0.9 uA left the
+pbias diode, so XM3 carried 11.88 uA against 11.01 uA in the cascode below it (plain ngspice run of
+the reference at tt). Each injector now has a stack of its own.
+
+Line mirror with cascodes of unequal density
+--------------------------------------------
+
+The line's diode XMlp carries half the current of XMlo, but its cascode was first as wide as the
+output's. The two cascodes then had different Vsg, XMlp and XMlo sat at different Vsd, and the
+line moved 0.6 to 0.8 %/V with VDDA at ss_cold (plain ngspice sweeps of the reference, 1.62 to
+1.98 V). XMlpc is now half as wide as XMloc.
+
+Line cascode bias from a plain diode
+------------------------------------
+
+A diode in moderate inversion first set the line cascode's gate. Its Vsg drifted from that of
+XMloc by 40 mV between ss and ff at 85 C, so at ss_hot_low the cascode kept only 19 mV over its
+Vdsat with vref three sigma high (opinfo at the crossing). The bias is now a replica of XMloc at
+its own current density, standing on a resistor that carries a quarter of the core current. XMlo
+then sits a PTAT 0.08 to 0.11 V over its Vdsat, nearly the same at ss and ff.
+
+Line cascodes held off after a supply ramp
+------------------------------------------
+
+With L = 4 um line cascodes (1440 um2 of gate on plcas) and 1.25 uA to pull plcas down, plcas took
+3 us to come down from VDDA after a 1 us supply ramp with en high. Until then the line diode had
+no path, pline fell to 0 V, and when the cascodes came on vref overshot to 1.55 V for 1 us (start-up
+bench at ss_cold). The line cascodes are now L = 3 um with 2.5 uA of bias, the injector pulls plcas
+down with pbias and pcas, and plcas is held at VDDA in power-down, where the cascode blocks the
+leakage of the wide lvt output device.
+
+vref spread when the line copied ncore
+--------------------------------------
+
+The line first took its current from a plain quarter copy of XM1. The core's current follows the
+XM4 side of the pfet mirror, so a mismatch between XM3 and XM4 reached vref with a gain of 1.7, and
+vref spread 34 mV sigma over 30 samples at tt against 20.5 mV before (bank bench). The copy is now
+four units of XM2 over twice XR1, a replica of the XM3 side, whose degeneration also divides the
+copy's own mismatch by three: 19.0 mV sigma at tt and 20.7 mV at ff_hot.
+
+Slow cascode bias after injection
+---------------------------------
+
+With L = 4 um cascodes in the core and the bank (2240 um2 of gate on pcas) fed by 1.25 uA, pcas
+took 1.5 us to come back up after the injector had pulled it down. Meanwhile XMcas3 sat in triode,
+XM3 and XM4 saw different Vsd, and at ff_hot the outputs crept from 11.6 to 13.7 uA until 2 us into
+the wake. The core cascodes are now 120/3 um, the bank's 80/2 and 40/2 um, with 2.5 uA of bias,
+and the outputs settle at 1.3 us.
+
+A slow VDDA monitor
+-------------------
+
+The first level monitor was the former single-stage current comparator with 4 uA. Its output
+started from VDDA and had to swing 0.8 V on the small difference current of a 20 mV overdrive. On a
+step with 10 ns edges, the kick that VDDA gives vref through the line cascode also pulled the tap
+down for some 100 ns, and det fell 135 to 200 ns after VDDA crossed the trip (plain ngspice runs of
+the reference). The monitor is now a pair that compares a Vsg below VDDA with the tap, followed by
+an lvt mirror and a small second stage, with 2 pF on the tap and 1 pF on vref. It answers in 8 to
+18 ns at every corner and crossing (monitor bench). The first pair loaded a standard inverter
+whose threshold lay above the pair's highest output in fs, which moved that trip down by 80 mV.
+Note also that the earlier monitor had about 1 mV of static hysteresis: the 30 mV that its bench
+read came from the ramp.
+
+Monitor pull-up that drew 4.4 uA in power-down
+----------------------------------------------
+
+The monitor was first held bad by a pfet that pulled the first-stage output up while the core
+was off. In power-down it found a path back through the pair and the lvt mirror, and the pd bench
+read 4.77 uA at ff_hot. The second stage's output is now pulled down instead (0.042 uA, pd bench).

@@ -154,13 +154,13 @@ C {lab_pin.sym} 2400 -230 0 1 {name=l87 lab=vcas}
 C {lab_pin.sym} 2400 -170 0 1 {name=l88 lab=VSS}
 T {gate line across eight outputs} 2440 -240 0 0 0.2 0.2 {}
 T {copy cascodes from the reference's pcas} 2600 -680 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -600 0 0 {name=M6 L=4 W=160 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -600 0 0 {name=M6 L=2 W=80 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2620 -570 0 1 {name=l89 lab=nbias}
 C {lab_pin.sym} 2580 -600 0 0 {name=l90 lab=pcas}
 C {lab_pin.sym} 2620 -630 0 1 {name=l91 lab=m1d}
 C {lab_pin.sym} 2620 -600 0 1 {name=l92 lab=VDDA}
 T {as XMcas3 of the reference, so that XM1 sees the drain voltage of the core's XM3} 2660 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -400 0 0 {name=M7 L=4 W=80 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -400 0 0 {name=M7 L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2620 -370 0 1 {name=l93 lab=vcas}
 C {lab_pin.sym} 2580 -400 0 0 {name=l94 lab=pcas}
 C {lab_pin.sym} 2620 -430 0 1 {name=l95 lab=m2d}
