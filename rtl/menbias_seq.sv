@@ -61,7 +61,7 @@ module menbias_seq (
     // count is sampled on the edge that sets buf_en, and ready rises that many
     // edges later. Counts below the floor act as the floor, so that a small
     // count cannot raise ready before the outputs settle.
-    localparam logic [5:0] COUNT_FLOOR = 6'd8;
+    localparam logic [5:0] COUNT_FLOOR = 6'd9;
 
     logic [5:0] remaining;
     always_ff @(posedge gated_clk or posedge reset)

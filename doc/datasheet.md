@@ -38,7 +38,7 @@ rises at the midpoint current over Cc (2.3 to 5.1 V/us over the corners).
 | pd | VDDD | in | power-down, high = off; gates the clock and resets the sequencer |
 | en | VDDD | in | wake request; turns the reference and mirror on at once, with no clock latency |
 | clk | VDDD | in | 10 MHz |
-| count[5:0] | VDDD | in | clock cycles from buffer enable to `ready`; counts below 8 act as 8 |
+| count[5:0] | VDDD | in | clock cycles from buffer enable to `ready`; counts below 9 act as 9 |
 | ready | VDDD | out | every output valid |
 | iout0 to iout7 | VDDA | out | 10 uA sinks into the columns |
 | vline | VDDA | out | buffered bias line, 1.0 V at typical |
