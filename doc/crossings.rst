@@ -86,3 +86,49 @@ its schematic. The falling-supply detector was added to the reference after thes
 off until start-up is released, and it was run at the seven crossings only in a scratch deck of the modes bench's 1.4 V sag, where ``ready`` stayed
 high with an output out of band for 32 to 90.5 ns (ss_hot_low the worst, against 100 ns). The
 other figures above were not run again on it.
+
+Cascoded reference at the hot 1.62 V crossings
+----------------------------------------------
+
+After the reference was cascoded and given a line branch of its own, the psrr, monitor and opinfo
+benches were run once at the two hot 1.62 V crossings on the schematic netlists of commit acfdd0c
+(``signoff sim signoff/crossings/menbias_crossings.toml BENCH --corner ss_hot_low,ff_hot_low``,
+opinfo with ``--schematic``). The opinfo margins are Vsd minus Vdsat of the line's output device
+(XMlo) and its cascode (XMloc), at the operating point and again with vref lifted by 61 mV, three
+sigma of its mismatch spread, by a bench-side current into the vref node.
+
+.. csv-table::
+   :header: "Crossing", "line rejection at 1 kHz / 100 kHz / 1 MHz (dB)", "outputs (%/V)", "monitor trip / release (V)", "monitor response (ns)", "output device margin, 3 sigma (mV)", "cascode margin, 3 sigma (mV)"
+
+   "ss_hot_low", "40.0 / 35.3 / 20.4", "0.23", "1.538 / 1.552", "10.8", "94.5", "76.6"
+   "ff_hot_low", "39.6 / 35.7 / 21.4", "0.18", "1.507 / 1.522", "9.8", "95.2", "72.5"
+
+The line's rejection at 1 kHz is 39.6 dB at ff_hot_low, 0.4 dB short of the 40 dB of the project's
+row ``psrr_line``, which is met at tt, ss_cold and ff_hot. The miss is listed in
+``signoff/pending``. The mode-change bench's VDDA dips were not run again at these two crossings on
+the final design, so the 81 to 89 ns of ``ready`` high with an output out of band that they gave
+before the monitor was replaced have no newer figure here.
+
+Model at two further corners
+----------------------------
+
+The model bench was run on the same commit at ss, 85 C, 1.62 V with typical resistors and
+capacitors (ss_hot_low) and at ff, -20 C, 1.98 V with resistors and capacitors low (ff_cold_rlow,
+a corner of ``signoff/crossings/menbias_crossings.toml`` for this run alone), with
+``signoff sim signoff/crossings/menbias_crossings.toml model --corner ss_hot_low,ff_cold_rlow``.
+The model's buffer delay now comes from the transistor wake, and it follows the monitor's levels
+and response and the supply sensitivity of the psrr bench.
+
+.. csv-table::
+   :header: "Corner", "wake, transistors (us)", "wake, model (us)", "model against transistors (%)", "before the change (%)"
+
+   "ss_hot_low", "1.384", "1.411", "2.0", "8.6"
+   "ff_cold_rlow", "1.028", "1.063", "3.4", "10.7"
+
+The model's parameters in this table were taken again from the bench tables of those two runs after
+the reference's fit moved from its 1 % point to 2 mV from its final value (``model/parameters.py``),
+and the model was rerun in Icarus; the transistor benches were not run again. With the 1 % fit the
+same runs read 4.1 % and 11.3 %, because the cascoded reference's last percent settles faster
+than one time constant through its 10 % and 1 % points implies. The buffer delay reads 0 at both
+corners, since the line leaves 0 V within a few nanoseconds of ``buf_en`` now that the buffer's
+bias starts with ``on``.

@@ -218,8 +218,10 @@ model, the kit's extra DRC decks), and R28 to R31 from a review of the plan that
        sink mismatch is about 1 mV of offset; a process gradient is not in the mismatch samples.
      - moderate
      - The midpoint sinks are placed symmetric about the tail diode, with the tail between them.
-     - ``layout/menbias_buffer.tcl``; ``signoff/menbias_buffer.toml`` (DRC, LVS, extraction,
-       ``pm_loaded``); row ``offset``.
+     - ``layout/menbias_buffer.tcl`` draws the tail row as dummy, tail, mid_n, mid_p, tail diode,
+       mid_p, mid_n, tail, dummy with one centroid; ``signoff/menbias_buffer.toml`` (DRC, LVS,
+       extraction, ``pm_loaded``); row ``offset``. Extracted capacitance to VSS: mid_n 10.8 fF and
+       mid_p 17.2 fF (7.4 and 13.4 fF before, the longer tracks of the common-centroid row).
    * - R25
      - Every signal pin of the routed sequencer ends 0.34 to 0.48 um inside the die edge, and the
        kit's pin-label deck flags all 13. A parent that connects at the edge would be open.

@@ -12,7 +12,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from bank_figures import power_down_currents  # noqa: E402
 from buffer_figures import loop_figures, step_edges  # noqa: E402
 from macro_figures import one_wake, wake_windows  # noqa: E402
-from waveforms import column, final_value, MeasureError, rising_crossing, settle_time  # noqa: E402
+from waveforms import column, final_value, LINE_BAND_V, MeasureError, rising_crossing, settle_time  # noqa: E402
 
 OUTPUTS = 8
 FIRST_BAND = 0.1
@@ -37,15 +37,16 @@ def logic_threshold(table):
     return 0.5 * float(np.max(column(table, "v(en)")))
 
 
-def first_order(time, values, start):
-    """Delay and time constant in ns of a first-order rise through the trace's 10% and 1% points."""
+def first_order(time, values, start, band=SETTLED_BAND):
+    """Delay and time constant in ns of a first-order rise through the trace's 10% point and the
+    point after which it stays within `band` (a share of its final value, 1% by default)."""
     final = final_value(time, values)
     if final <= 0:
         raise MeasureError("the trace does not rise")
     after = time >= start
     first = rising_crossing(time[after], values[after], FIRST_BAND * final)
-    settled = settle_time(time, values, final, SETTLED_BAND * final, start)
-    tau = (settled - first) / (math.log(1 / SETTLED_BAND) - math.log(1 / (1 - FIRST_BAND)))
+    settled = settle_time(time, values, final, band * final, start)
+    tau = (settled - first) / (math.log(1 / band) - math.log(1 / (1 - FIRST_BAND)))
     if tau <= 0:
         raise MeasureError("the trace settles before it rises")
     delay = first - start - tau * math.log(1 / (1 - FIRST_BAND))
@@ -57,7 +58,9 @@ def bank_parameters(table):
     start = rising_crossing(time, column(table, "v(en)"), logic_threshold(table))
     vref = column(table, "v(vref)")
     current = -np.mean([column(table, f"i(vcol{index})") for index in range(OUTPUTS)], axis=0)
-    ref_delay, ref_tau = first_order(time, vref, start)
+    # vref is fitted where the wake judges the line, 2 mV from its final value, since a fit at 1%
+    # overstates the slow tail of the cascoded reference's settling
+    ref_delay, ref_tau = first_order(time, vref, start, LINE_BAND_V / final_value(time, vref))
     bank_delay, bank_tau = first_order(time, current, start)
     detect = rising_crossing(time, column(table, "v(ref_ok)"), logic_threshold(table))
     return {

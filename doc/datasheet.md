@@ -1,7 +1,8 @@
 # menbias: power-down bias macro for column readout
 
 menbias biases the column-parallel readout of a SKY130 image sensor and powers down between
-frames. A self-biased constant-gm reference sets one current. A cascoded NMOS mirror bank copies it
+frames. A self-biased constant-gm reference with cascoded mirrors sets one current, which holds
+within a fraction of a percent per volt of VDDA. A cascoded NMOS mirror bank copies it
 into eight 10 uA column sinks, and the same current through a res_high_po resistor gives a 1.0 V
 node that a two-stage follower drives onto the bias line. A wake-up sequencer on the digital supply
 waits for the reference, releases the start-up circuit, enables the buffer and raises `ready` a
@@ -19,14 +20,14 @@ rises at the midpoint current over Cc (2.3 to 5.1 V/us over the corners).
         VDDD                                      VDDA
          |                                         |
  clk --> menbias_seq ---- stup_rel, buf_en ----> menbias_pdsw ---- clamps on pbias, ncore, nbias, vcas, vline
- en  -->  (clock gated by pd)                    (level shifters; on, arm, buf_on)
+ en  -->  (clock gated by pd)                    (level shifters; on, on_b, arm, buf_on)
  pd  -->                  <------- ref_ok -------    | on, arm         ^ det
  count[5:0] --> ready                                v                 |
-                                          menbias_ref (beta multiplier, detector, injector,
-                                            | pbias   VDDA monitor)  | vref = I x Rline
-                                            v                        v
-                                      menbias_mirror           menbias_buffer --> vline
-                                        iout[0..7]              (20 pF, 4 x 50 ohm)
+                                 menbias_ref (cascoded beta multiplier, detector, injector,
+                                   | pbias, pcas       VDDA monitor, line branch) | vref = I x Rline
+                                   v                                            v
+                             menbias_mirror                 on_b, buf_on --> menbias_buffer --> vline
+                               iout[0..7]                                     (20 pF, 4 x 50 ohm)
 ```
 
 ## Pins
@@ -149,13 +150,18 @@ every corner in the mode-change bench, after `ready` has risen:
 |---|---|
 | `en` low for 20, 50, 90 or 150 ns, across or between clock edges | the sequencer resets at once, the clamps act, and the next wake runs as from power-down |
 | `en` low for 1 us, `pd` high for 200 ns or 2 us during a wake | as above |
-| VDDA to 0 V, 1.0 V or 1.4 V for 1 us | `ref_ok` falls on the VDDA monitor or the falling-supply detector, `ready` falls with it, and the wake restarts when VDDA is back |
+| VDDA to 0 V, 1.0 V or 1.4 V for 1 us with 100 ns edges | `ref_ok` falls on the VDDA monitor, `ready` falls with it, and the wake restarts when VDDA is back |
+| VDDA to 1.3 V for 40 ns with 10 ns edges, between two clock edges | as above: the low resets the sequencer's synchroniser, so the whole wake runs again |
+| VDDA from the corner's supply to 1.62 V in 100 ns for 1 us, inside the range | nothing restarts and `ready` stays high; the outputs move by their supply rejection (see below) |
 
-`ready` stays high for at most 55.4 ns while an output is out of its band, and every output is
-valid with `ready` high again at most 2.52 us after the event ends (ss_cold). The VDDA monitor trips
-at 1.51 V and releases at 1.54 V at tt (1.50 to 1.53 V and 1.53 to 1.57 V over the corners, monitor
-bench). `ready` therefore falls when VDDA drops below 1.50 to 1.53 V, or falls faster than about
-1 V/us, and a wake needs VDDA above 1.53 to 1.57 V.
+`ready` stays high for at most MODES_INVALID ns while an output is out of its band, and every output
+is valid with `ready` high again at most MODES_RECOVERY us after the event ends. The VDDA monitor is
+a comparator of a diode below VDDA against a tap of vref, and it answers within 8.3 to 16.5 ns of
+its trip at 20 mV of overdrive over the three corners and the seven crossings (monitor bench). It
+trips at 1.531 V and releases at 1.544 V at tt, and over the corners and crossings it trips at 1.486
+to 1.578 V and releases at 1.501 to 1.589 V. `ready` therefore falls when VDDA drops below 1.49 to
+1.58 V, and a wake needs VDDA above 1.50 to 1.59 V. A step of VDDA anywhere inside 1.62 to 1.98 V,
+even with 10 ns edges, drops neither `ref_ok` nor `ready` (supply bench, below).
 
 ## Line accuracy, noise and supply rejection
 
