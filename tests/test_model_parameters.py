@@ -40,6 +40,14 @@ def test_first_order_known_answer():
     assert tau == pytest.approx(200, rel=0.01)
 
 
+@pytest.mark.parametrize("band", [0.01, 0.002])
+def test_first_order_known_answer_at_either_band(band):
+    time = np.linspace(0, 4e-6, 40001)
+    delay, tau = parameters.first_order(time, rise(time, 0.2e-6, 50e-9, 200e-9, 1.0), 0.2e-6, band)
+    assert delay == pytest.approx(50, abs=1)
+    assert tau == pytest.approx(200, rel=0.01)
+
+
 def test_first_order_rejects_a_dead_trace():
     time = np.linspace(0, 4e-6, 101)
     with pytest.raises(MeasureError):

@@ -66,34 +66,41 @@ benches, in which the buffer is its extracted layout and the other analog blocks
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Bench, source |
 |---|---|---|---|---|---|---|
-| Output current, each | columns at 0.5 and 1.5 V | 8.40 | 10.83 | 14.44 | uA | bank, schematic |
-| Output mismatch, one output against the mean of eight | sigma of 30 samples, tt | | 0.54 | | % | bank, schematic |
-| Line voltage | settled | 0.834 | 0.995 | 1.205 | V | wake, schematic |
-| Line against vref | settled | 0.27 | 0.44 | 1.20 | mV | wake, schematic |
-| Follower error | vref plus and minus 75 mV | 0.29 | 0.46 | 1.25 | mV | follow, schematic |
-| Buffer offset, line against vref | sigma of 30 samples, tt | | 1.75 | | mV | offset, schematic |
-| Wake-up time | `en` to every current within 1% and the line within 2 mV, four clock phases | 1.23 | 1.53 to 1.60 | 2.00 | us | wake, schematic |
-| `en` to `ready` | count 16, four clock phases | 2.22 | 2.32 to 2.40 | 2.57 | us | wake, schematic |
-| `ready` after the last output settles | count 16 | 0.56 | 0.80 | 0.99 | us | wake, schematic |
-| Reference start-up | VDDA ramps of 1 and 20 us, `en` after 1.5 us low and after 50 ns low | 0 | | 1.52 | us | startup, schematic |
-| Quiescent supply current, VDDA and VDDD | outputs excluded | 117 | 155 | 210 | uA | wake, schematic |
-| Power-down supply current, VDDA and VDDD | ff_hot, 1.98 V, outputs at 1.5 V, clock running | | | 0.060 | uA | pd, schematic |
-| Phase margin, 20 pF line | | 69.1 | 75.4 | 81.4 | deg | loop, schematic |
-| Phase margin, buffer alone with the line | | 74.4 | 75.8 | 77.8 | deg | buffer loop, extracted |
-| Phase margin, no line | | 78.0 | 82.0 | 86.0 | deg | loop, schematic |
-| Step settling to 1 mV | 0.9 to 1.1 V and back | 0.098 | 0.11 to 0.16 | 0.23 | us | step, schematic |
-| Closed-loop overshoot | 10 mV step, with and without the line | 0 | 4.3 | 7.5 | % | ring, schematic |
-| Line noise at the far end | 1 kHz to 10 MHz, from .noise | 0.56 | 0.61 | 0.66 | mV rms | offset, schematic |
-| Supply rejection, VDDA to line | 1 kHz | 21.6 | 22.0 | 22.0 | dB | psrr, schematic |
-| `ready` high with an output out of band | each mode change | 0 | | 55.4 | ns | modes, schematic |
-| Recovery after a mode change | to every output valid and `ready` high | 1.92 | | 2.52 | us | modes, schematic |
-| VDDA monitor trip, release | VDDA falling slowly, rising slowly | 1.51, 1.54 | 1.52, 1.55 | 1.53, 1.57 | V | monitor, schematic |
-| Model wake-up time against the transistors | same corner, one wake | 3.7 | 7.1 | 7.1 | % | model, model and schematic |
+| Output current, each | columns at 0.5 and 1.5 V | 8.27 | 10.45 | 13.75 | uA | bank, schematic |
+| Output mismatch, one output against the mean of eight | sigma of 30 samples, tt | | 0.68 | | % | bank, schematic |
+| Line voltage | settled, tt | | 1.001 | | V | wake, schematic |
+| Line against vref | settled | 0.27 | 0.44 | 1.21 | mV | wake, schematic |
+| Follower error | vref plus and minus 75 mV | 0.28 | 0.46 | 1.26 | mV | follow, schematic |
+| Buffer offset, line against vref | sigma of 30 samples, tt | | 1.73 | | mV | offset, schematic |
+| Wake-up time | `en` to every current within 1% and the line within 2 mV, four clock phases | 1.25 | 1.25 to 1.28 | 1.39 | us | wake, schematic |
+| `en` to `ready` | count 16, four clock phases | 2.22 | 2.30 to 2.37 | 2.45 | us | wake, schematic |
+| `ready` after the last output settles | count 16 | 0.87 | 1.04 to 1.12 | 1.12 | us | wake, schematic |
+| `ready` after the last output settles | count 0, acting as the floor of 9, two clock phases | 0.17 | 0.34 to 0.42 | 0.42 | us | count, schematic |
+| Reference start-up | VDDA ramps of 1 and 20 us, `en` after 1.5 us low and after 50 ns low | 0 | | 1.18 | us | startup, schematic |
+| Quiescent supply current, VDDA and VDDD | outputs excluded, tt | | 168.6 | | uA | wake, schematic |
+| Power-down supply current, VDDA and VDDD | ff_hot, 1.98 V, outputs at 1.5 V, clock running | | | 0.042 | uA | pd, schematic |
+| Phase margin, 20 pF line | | 78.7 | 82.8 | 86.5 | deg | loop, schematic |
+| Phase margin, no line | | 84.0 | 86.9 | 89.6 | deg | loop, schematic |
+| Step settling to 1 mV | 0.9 to 1.1 V and back | 0.099 | 0.11 to 0.17 | 0.20 | us | step, schematic |
+| Closed-loop overshoot | 10 mV step, with and without the line | 0 | 1.6 | 2.1 | % | ring, schematic |
+| Supply rejection, VDDA to the far end of the line | 1 kHz | 47.6 | 49.6 | 49.6 | dB | psrr, schematic |
+| Output current against VDDA | each output, dc | 0.11 | | 0.27 | %/V | psrr, schematic |
+| Line move on a VDDA step of 0.36 V and back | 1 us edges | 6.3 | | 8.4 | mV | supply, schematic |
+| Output move on a VDDA step of 0.36 V and back | 1 us edges | 0.38 | | 0.63 | % | supply, schematic |
+| Line move, output move on the same step | 10 ns edges | | | 31.1, 5.9 | mV, % | supply, schematic |
+| `ready` high with an output out of band | each mode change | 0 | | 69.5 | ns | modes, schematic |
+| Recovery after a mode change | to every output valid and `ready` high | 2.02 | | 2.42 | us | modes, schematic |
+| VDDA monitor trip, release | VDDA falling slowly, rising slowly | 1.531, 1.544 (tt) | | | V | monitor, schematic |
+| VDDA monitor response | 20 mV below the trip, 10 ns edge | 11.1 | 12.8 | 13.5 | ns | monitor, schematic |
+| Model wake-up time against the transistors | same corner, one wake | 1.8 | 2.6 | 5.8 | % | model, model and schematic |
 
-The table comes from the CI run of commit 971d344, except the noise, the supply rejection and
-the monitor levels, which come from `make datasheet` on the same design (the offset and psrr decks,
-and the monitor deck inside the model bench), and the buffer alone, which is its own configuration
-in the same CI run. The quiescent current is specified at typical only (at most 200 uA).
+The table comes from the CI run of commit acfdd0c, except the monitor's figures, which come from
+`signoff sim` of the monitor bench on the same design (three corners and seven crossings: trip 1.486
+to 1.578 V, release 1.501 to 1.589 V), and the model's agreement, which is the refit of commit
+df31cb8 applied to that run's bench tables. The plots further down and the noise and phase-margin
+figures in the text come from `make datasheet` on the design before the reference was cascoded
+(commit 971d344) and were not made again for this design. The quiescent current is specified at
+typical only (at most 200 uA); at ss 85 C 1.62 V it reads 194.8 uA (model bench at that crossing).
 
 ## Sequence
 
@@ -108,15 +115,15 @@ that edge.
 |---|---|---|
 | `en` to `ref_ok` | 0.20 to 0.43 us | bank bench, schematic, ff_hot to ss_cold |
 | `ref_ok` to `stup_rel` and `buf_en` | the fifth clock edge after `ref_ok` rises | `rtl/menbias_seq.sv`, sequencer bench |
-| `buf_en` to the line within 2 mV of vref | 0.61 to 1.04 us | wake bench, extracted buffer |
+| `buf_en` to the line within 2 mV of vref | 0.50 us at ss_cold | wake bench, extracted buffer; the buffer's bias has started with `on` |
 | `buf_en` to `ready` | `count` clock cycles | `rtl/menbias_seq.sv`, sequencer bench |
-| `en` to `ready` at count 16 | 2.22 to 2.57 us | wake bench, four clock phases |
+| `en` to `ready` at count 16 | 2.22 to 2.45 us | wake bench, four clock phases |
 
 The count sets how long `ready` waits after the buffer is enabled. At the datasheet count of 16,
-`ready` rises at least 0.56 us after every output has settled (ss_cold). `ready` moves by exactly
-one period per count, so the margin at another count follows from that figure: counts down to 11
-keep `ready` after settling at every corner, and counts above 20 take `en` to `ready` past 3 us at
-ss_cold. A count of 0 behaves as 1.
+`ready` rises at least 0.87 us after every output has settled (ff_hot). Counts below 9 act as 9,
+which keeps `ready` at least 0.17 us, more than one clock period, after every output has settled at
+the worst corner (ff_hot) and clock phase (count bench, count 0). Counts above about 20 take `en`
+to `ready` past 3 us at ss_cold.
 
 ![Wake-up at three corners](menbias_wake.png)
 
@@ -154,8 +161,8 @@ every corner in the mode-change bench, after `ready` has risen:
 | VDDA to 1.3 V for 40 ns with 10 ns edges, between two clock edges | as above: the low resets the sequencer's synchroniser, so the whole wake runs again |
 | VDDA from the corner's supply to 1.62 V in 100 ns for 1 us, inside the range | nothing restarts and `ready` stays high; the outputs move by their supply rejection (see below) |
 
-`ready` stays high for at most MODES_INVALID ns while an output is out of its band, and every output
-is valid with `ready` high again at most MODES_RECOVERY us after the event ends. The VDDA monitor is
+`ready` stays high for at most 69.5 ns while an output is out of its band, and every output
+is valid with `ready` high again at most 2.42 us after the event ends. The VDDA monitor is
 a comparator of a diode below VDDA against a tap of vref, and it answers within 8.3 to 16.5 ns of
 its trip at 20 mV of overdrive over the three corners and the seven crossings (monitor bench). It
 trips at 1.531 V and releases at 1.544 V at tt, and over the corners and crossings it trips at 1.486
@@ -171,18 +178,23 @@ vref the settled line is within 1.2 mV at every corner, and the follower's error
 1.25 mV over vref plus and minus 75 mV, which covers vref's spread under mismatch (20.5 mV sigma at
 tt). The buffer's offset is 1.75 mV sigma over 30 fixed-seed mismatch samples at tt.
 
-The line's noise at the far end, referred from .noise at the operating point, is 0.61 mV rms from
-1 kHz to 10 MHz at tt (0.56 mV at ss_cold, 0.66 mV at ff_hot), with 1.0 uV/rtHz at 1 kHz and
-0.33 uV/rtHz at 100 kHz, most of it from the vref node. The supply rejection from VDDA to the line
-is 22 dB from low frequency to about 100 kHz and 8 to 10 dB at 1 MHz. It is set by the reference,
-whose current moves by 6 to 10% per volt of VDDA, and the buffer follows vref. A readout that needs
-more rejection must keep VDDA quiet or filter the line.
+The line's noise at the far end, referred from .noise at the operating point, was 0.61 mV rms from
+1 kHz to 10 MHz at tt before the reference was cascoded, most of it from the vref node; it was not
+measured again. The supply rejection from VDDA to the line is 47.6 to 49.6 dB at 1 kHz over the
+corners (psrr bench), about 40 dB at 100 kHz and 24 dB at 1 MHz at tt, against 22 dB and 10.5 dB
+before. The reference's core mirrors are cascoded from biases of its own, one NMOS cascode serves
+the eight M2 devices so that pbias carries about 60 fF to VSS, and the line has a branch of its
+own: a cascoded NMOS copy of the core current into a PMOS diode, and a PMOS output device with a
+cascode near weak inversion. Each output current moves 0.11 to 0.27 %/V with VDDA. The plot below
+is from the earlier design.
 
 ![Line noise density and supply rejection](menbias_noise_psrr.png)
 
-The buffer's loaded phase margin falls from 76 to 85 degrees at 5 pF to 55 to 69 degrees at 80 pF
-over the corners. A step of the input from 0.9 to 1.1 V and back settles to 1 mV within 0.23 us.
-The falling edge is slewed by the output sink (2.1 to 3.7 V/us over the corners).
+The buffer's loaded phase margin fell from 76 to 85 degrees at 5 pF to 55 to 69 degrees at 80 pF
+over the corners on the earlier design (the plot below). A step of the input from 0.9 to 1.1 V and
+back settles to 1 mV within 0.20 us. The falling edge is slewed by the output sink, and the line
+undershoots the new level by 34.4 mV (17.2 % of the step) at ss_cold, 26.7 mV at tt and 10.9 mV at
+ff_hot before it settles (step bench of the CI run of acfdd0c).
 
 ![Phase margin against line capacitance](menbias_pm_cline.png)
 
@@ -192,6 +204,18 @@ Each output sinks its current down to a column voltage of 0.3 V at tt and ss_col
 value at 1.0 V, and down to 0.35 V at ff_hot.
 
 ![Output current against column voltage](menbias_iout_vcol.png)
+
+## Supply steps
+
+`ready` means that every output has settled after a wake. A step of VDDA inside 1.62 to 1.98 V
+after `ready` moves the settled outputs by their supply rejection and restarts nothing: the supply
+bench steps VDDA from 1.98 to 1.62 V and back (from 1.62 V up and back at ss_cold) with a 3 us hold,
+and neither `ref_ok`, `buf_en` nor `ready` moves at any corner with 10 ns or 1 us edges. With 1 us
+edges the far end of the line moves at most 8.4 mV (ff_hot) and each output at most 0.63 %
+(ss_cold). With 10 ns edges the moves are 31.1 mV and 5.9 %, and they settle within the hold. A sag
+from the corner's supply to 1.62 V in 100 ns, in the mode-change bench, likewise leaves `ready`
+high. These bounds come from the CI run of commit acfdd0c on the schematic netlists with the
+extracted buffer.
 
 ## Sleeping between frames
 
@@ -204,6 +228,12 @@ for every gap longer than the 3 us lead, so the shortest gap worth sleeping thro
 time itself. On transistors the first 3 us of a wake draw 0.40 nC at tt (0.37 nC in the model).
 
 ![Average supply current against frame gap](menbias_sleep.png)
+
+The model's wake against the transistors' at the three corners is plotted below, from `make
+datasheet` on the earlier design (commit 971d344); line and iout0 from `en`, solid on transistors
+and dashed in the model.
+
+![Wake-up, transistors and real-number model](menbias_model_wake.png)
 
 ## Sequencer implementation
 
@@ -219,20 +249,22 @@ every transistor bench simulates.
 |---|---|
 | worst slack over setup and hold at both corners | 0.230 ns (hold) |
 | worst setup slack | 17.4 ns |
-| routing, antenna and unrouted-net violations | 0 |
+| routing, antenna and unrouted-net violations, and markers of the kit's pin-label deck | 0 |
 
 The sequencer's Icarus testbench (`benches/seq_tb.sv`) runs the RTL inside the real-number model.
 It starts every flip-flop unknown, applies the reset by `pd` and, in a second run, by `en`, and
-checks 3572 conditions: release on the fifth clock edge after `ref_ok`, `ready` exactly `count`
-cycles after `buf_en` for counts 0, 1, 16 and 63, `ready` low with `ref_ok`, restarts after `en`
+checks 5828 conditions: release on the fifth clock edge after `ref_ok`, `ready` exactly `count`
+cycles after `buf_en` for every count from 0 to 63 with the floor of 9, `ready` low with `ref_ok`,
+a full rerun after `ref_ok` lows of 10, 30, 60 and 90 ns between and across clock edges, restarts after `en`
 and `pd` pulses of 20 to 150 ns at four placements against the clock and three phases of the
 wake, and no gated clock edge in power-down. It reports no failure.
 
 ## Layout
 
 The buffer core is drawn (`layout/menbias_buffer.tcl`, Magic's device generators): the input pair
-as common-centroid rows with dummies, the loads interdigitated, and the compensation capacitor as
-four MIM units beside the pair. It is 10,043 um2, clean in DRC and matched in LVS, and every bench
+as common-centroid rows with dummies, the loads interdigitated, the tail, the midpoint sinks and the
+tail diode in one common-centroid row (dummy, tail, mid_n, mid_p, diode, mid_p, mid_n, tail, dummy), and the compensation capacitor as
+four MIM units beside the pair. It is clean in DRC and matched in LVS, and every bench
 simulates its extracted netlist. The reference, mirror bank and switches are not drawn yet.
 
 ![Drawn buffer](menbias_buffer_layout.png)
