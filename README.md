@@ -59,8 +59,8 @@ devices' gm well above the pair's, which damps the loop through Cc without degen
 The figures below come from the CI run of commit acfdd0c, one whole `signoff run` of each
 configuration on a clean clone. `signoff/menbias_buffer.toml` ended SIGNOFF PASS; `signoff/menbias.toml`
 met every row but model_agree, which read 16.0 % at ff_hot. The model's fit of the reference was then
-changed (commit df31cb8), and the model row below is that fit applied to the same run's bench tables
-and the model rerun in Icarus, with no new transistor run. The buffer is simulated from its extracted
+changed (commit df31cb8), and the model row below comes from `signoff sim signoff/menbias.toml model`
+at tt, ss_cold and ff_hot on commit aecbf83, whose transistor figures equal the CI run's. The buffer is simulated from its extracted
 layout in every bench, the reference, mirror bank and switches from their schematic netlists, and
 the sequencer from the flow's routed netlist as the kit's transistor cells; signoff labels each row
 by its least-drawn block, so its table reads "on the schematic". Each figure is the worst over tt,
@@ -99,7 +99,7 @@ its loaded phase margin after extraction from 74.6 to 78.0 degrees. The datashee
 | supply_iout_move, 1 us edges (%) | at most 1.5 | 0.63 | ss_cold |
 | psrr_line at 1 kHz (dB) | at least 40 | 47.6 | ss_cold |
 | psrr_iout (%/V) | at most 1 | 0.27 | ss_cold |
-| model_agree: model wake against the transistors (%) | at most 15 | 5.8 | ss_cold, model refit on the run's tables |
+| model_agree: model wake against the transistors (%) | at most 15 | 5.8 | ss_cold, model bench on aecbf83 |
 | seq_bench: sequencer bench failures | at most 0 | 0 | Icarus |
 | seq_slack: worst setup and hold slack, slow and fast (ns) | at least 0 | 0.23 | hold |
 | seq_violations: routing, antenna, unrouted nets and pin-label markers | at most 0 | 0 | routed sequencer |

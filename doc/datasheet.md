@@ -96,8 +96,8 @@ benches, in which the buffer is its extracted layout and the other analog blocks
 
 The table comes from the CI run of commit acfdd0c, except the monitor's figures, which come from
 `signoff sim` of the monitor bench on the same design (three corners and seven crossings: trip 1.486
-to 1.578 V, release 1.501 to 1.589 V), and the model's agreement, which is the refit of commit
-df31cb8 applied to that run's bench tables. The plots further down and the noise and phase-margin
+to 1.578 V, release 1.501 to 1.589 V), and the model's agreement, which comes from the model bench
+at the three corners on commit aecbf83, after the refit of commit df31cb8. The plots further down and the noise and phase-margin
 figures in the text come from `make datasheet` on the design before the reference was cascoded
 (commit 971d344) and were not made again for this design. The quiescent current is specified at
 typical only (at most 200 uA); at ss 85 C 1.62 V it reads 194.8 uA (model bench at that crossing).
