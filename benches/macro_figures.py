@@ -4,7 +4,8 @@ import numpy as np
 
 from waveforms import (
     band_return, column, crossings, CURRENT_BAND, EDGE_GUARD_S, final_value, FINAL_WINDOW_S,
-    largest_move, LINE_BAND_V, logic_edges, MeasureError, OUTPUTS, rising_crossing, settle_time
+    LINE_BAND_V, logic_edges, MeasureError, output_moves, OUTPUTS, restarts, rising_crossing,
+    settle_time
 )
 
 START_BAND = 0.01
@@ -191,16 +192,10 @@ def sag_figures(table):
         if column(table, "v(ready)")[inside][0] < 0.5 * logic_high:
             raise MeasureError(f"ready is not high when the sag at {start * 1e6:.3f} us starts")
         _, drops = logic_edges(time[inside], column(table, "v(ready)")[inside], 0.5 * logic_high)
-        restarts = sum(logic_edges(time[inside], column(table, name)[inside], 0.5 * logic_high)[0]
-                       for name in ("v(xdut.ref_ok)", "v(xdut.buf_en)"))
-        figures += [("sag_ready_drops", drops), ("sag_restarts", restarts)]
-        _, move = largest_move(time, column(table, "v(line4)"), start, end)
-        figures.append(("sag_line_move_mv", move * 1e3))
-        for index in range(OUTPUTS):
-            level, move = largest_move(time, -column(table, f"i(vcol{index})", f"vcol{index}#branch"), start, end)
-            if level <= 0:
-                raise MeasureError(f"output {index} sinks no current before the sag at {start * 1e6:.3f} us")
-            figures.append(("sag_iout_move_pct", 100 * move / level))
+        figures += [("sag_ready_drops", drops), ("sag_restarts", restarts(table, inside, 0.5 * logic_high))]
+        line_move, current_moves = output_moves(table, start, end)
+        figures.append(("sag_line_move_mv", line_move))
+        figures += [("sag_iout_move_pct", move) for move in current_moves]
     return figures
 
 

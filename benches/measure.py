@@ -9,7 +9,7 @@ from buffer_figures import (follow_error_mv, line_loop_figures, loop_figures, ov
 from macro_figures import mode_figures, sag_figures, startup_times, wake_figures
 from psrr_figures import psrr_lines
 from supply_figures import supply_figures
-from waveforms import MeasureError, column, log_interpolate, read_table, reference_running
+from waveforms import MeasureError, column, read_table, reference_running
 
 
 def bench_lines(bench, folder):

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from waveforms import MeasureError, OUTPUTS, column, crossings, largest_move, logic_edges, rising_crossing
+from waveforms import MeasureError, column, crossings, logic_edges, output_moves, restarts, rising_crossing
 
 PLATEAU_V = 1e-3
 STEP_MIN_V = 0.1
@@ -42,20 +42,12 @@ def supply_figures(table):
         raise MeasureError("VDDA steps before ready")
 
     settled = time > first_ready
-    restarts = sum(logic_edges(time[settled], column(table, name)[settled], 0.5 * logic_high)[0]
-                   for name in ("v(xdut.ref_ok)", "v(xdut.buf_en)"))
     _, ready_drops = logic_edges(time[settled], ready[settled], 0.5 * logic_high)
+    figures = [("restarts", restarts(table, settled, 0.5 * logic_high)), ("ready_drops", ready_drops)]
 
-    figures = [("restarts", restarts), ("ready_drops", ready_drops)]
-    line = column(table, "v(line4)")
     stops = starts[1:] + [float(time[-1])]
     for start, stop in zip(starts, stops):
-        _, move = largest_move(time, line, start, stop)
-        figures.append(("line_move_mv", move * 1e3))
-        for index in range(OUTPUTS):
-            current = -column(table, f"i(vcol{index})", f"vcol{index}#branch")
-            level, move = largest_move(time, current, start, stop)
-            if level <= 0:
-                raise MeasureError(f"output {index} sinks no current before the step at {start * 1e6:.3f} us")
-            figures.append(("iout_move_pct", 100 * move / level))
+        line_move, current_moves = output_moves(table, start, stop)
+        figures.append(("line_move_mv", line_move))
+        figures += [("iout_move_pct", move) for move in current_moves]
     return figures

@@ -129,3 +129,26 @@ def largest_move(time, values, start, stop):
     level = time_average(time[before], values[before])
     after = (time >= start) & (time <= stop)
     return level, float(np.max(np.abs(values[after] - level)))
+
+
+def restarts(table, inside, level):
+    """Rising edges of ref_ok and of buf_en, added, over the samples in `inside`."""
+    time = column(table, "time")[inside]
+    return sum(logic_edges(time, column(table, name)[inside], level)[0]
+               for name in ("v(xdut.ref_ok)", "v(xdut.buf_en)"))
+
+
+def output_moves(table, start, stop):
+    """Largest move of the line in mV and of each output in % of its own current, from start to stop.
+
+    Each is taken against its time average over the 0.5 us before start.
+    """
+    time = column(table, "time")
+    _, line_move = largest_move(time, column(table, "v(line4)"), start, stop)
+    current_moves = []
+    for index in range(OUTPUTS):
+        level, move = largest_move(time, -column(table, f"i(vcol{index})", f"vcol{index}#branch"), start, stop)
+        if level <= 0:
+            raise MeasureError(f"output {index} sinks no current before {start * 1e6:.3f} us")
+        current_moves.append(100 * move / level)
+    return line_move * 1e3, current_moves
