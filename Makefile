@@ -64,7 +64,7 @@ startup-slow: all
 	signoff sim signoff/menbias.toml startup --corner tt,ss_cold,ff_hot --at ramp=100u --out build/startup_slow
 
 # shortest bench of each block at the crossings, outside CI; figures go to doc/crossings.rst
-CROSSINGS := ss_cold_rlow,ss_hot_low,ff_cold_low,ff_hot_low,ff_hot_rhigh,sf,fs
+CROSSINGS := ss_cold_rlow,ss_hot_low,ff_cold_low,ff_hot_low,ff_hot_low_rlow,ff_hot_rhigh,sf,fs
 CROSSING_BENCHES := loop follow step bank monitor pd
 
 crossings: all
@@ -74,27 +74,28 @@ crossings: all
 	signoff sim signoff/crossings/menbias_crossings.toml wake --corner $(CROSSINGS) --at vcol=1.5 -j 4 \
 	    --out build/crossings/wake || status=1; exit $$status
 
-# datasheet plots in doc/ from fresh runs
-# the supply current against frame gap comes from the real-number model with the parameters of its tt run
-# signoff sim also exits 1 when a row misses at a corner, as iq does at ff_hot, so its status is not
-# taken here. scripts/datasheet.py measures every run again and stops on any that it cannot read.
+# datasheet, README results and plots from a finished signoff run of both configurations (RUN,
+# default build/signoff from make signoff) on commit COMMIT, with the sweeps that CI does not run.
+# signoff sim exits 1 when a row misses at a corner, as iq does at ff_hot, so its status is not
+# taken here; scripts/datasheet.py reads every run again and stops on any that it cannot read.
+RUN ?= build/signoff
+COMMIT ?= $(shell git rev-parse HEAD)
 DATASHEET := build/datasheet
 DATASHEET_SIM := signoff sim signoff/menbias.toml
 DATASHEET_CORNERS := --corner tt,ss_cold,ff_hot -j 3
 
 datasheet: all layout-png
 	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib
-	rm -rf $(addprefix $(DATASHEET)/,model sleep.dat wake loop_line step iout_vcol offset psrr supply)
-	$(DATASHEET_SIM) model $(DATASHEET_CORNERS) --out $(DATASHEET)/model || true
-	python3 model/sleep_curve.py $(DATASHEET)/model/spec/model/tt/model_parameters.txt $(DATASHEET)/sleep.dat
-	$(DATASHEET_SIM) wake $(DATASHEET_CORNERS) --at vcol=1.5 --out $(DATASHEET)/wake || true
+	test -s $(RUN)/menbias/spec/values.csv && test -s $(RUN)/menbias_buffer/spec/values.csv
+	rm -rf $(addprefix $(DATASHEET)/,sleep.dat loop_line iout_vcol offset supply)
 	$(DATASHEET_SIM) loop_line $(DATASHEET_CORNERS) --at cline=5p,10p,20p,40p,80p --out $(DATASHEET)/loop_line || true
-	$(DATASHEET_SIM) step $(DATASHEET_CORNERS) --out $(DATASHEET)/step || true
 	$(DATASHEET_SIM) iout_vcol $(DATASHEET_CORNERS) --out $(DATASHEET)/iout_vcol || true
 	$(DATASHEET_SIM) offset $(DATASHEET_CORNERS) --samples 0 --out $(DATASHEET)/offset || true
-	$(DATASHEET_SIM) psrr $(DATASHEET_CORNERS) --out $(DATASHEET)/psrr || true
-	$(DATASHEET_SIM) supply $(DATASHEET_CORNERS) --at edge=1e-6,1e-8 --out $(DATASHEET)/supply || true
-	python3 scripts/datasheet.py $(DATASHEET) doc
+	$(DATASHEET_SIM) supply $(DATASHEET_CORNERS) --at edge=1e-7 --out $(DATASHEET)/supply || true
+	python3 model/sleep_curve.py $(RUN)/menbias/spec/model/tt/model_parameters.txt $(DATASHEET)/sleep.dat
+	python3 scripts/datasheet.py collect $(COMMIT) $(RUN) $(DATASHEET) doc/datasheet_values.csv
+	python3 scripts/datasheet.py plots $(RUN) $(DATASHEET) doc
+	python3 scripts/datasheet.py render doc/datasheet_values.csv
 
 signoff: all
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending

@@ -66,7 +66,8 @@ def main():
         print(f"seq bench: {error}")
         return 1
 
-    print(f"seq bench: {sum(checks for checks, _ in results)} checks in {len(results)} runs")
+    print(f"seq bench: {len(results)} runs")
+    print(f"checks = {sum(checks for checks, _ in results)}")
     print(f"failures = {sum(failures for _, failures in results)}")
     return 0
 

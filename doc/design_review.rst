@@ -9,8 +9,9 @@ to R19 come from a review of the first-cut circuit, read as waveforms and run at
 changes, crossings and under mismatch. Findings R20 to R27 come from runs of the built macro on
 decks outside the project (VDDA steps and sags, every count, supply rejection, new corners for the
 model, the kit's extra DRC decks), and R28 to R31 from a review of the plan that answers them.
-"Not built yet" marks a test that belongs to later work. Each of those stands in
-``signoff/pending`` until it exists.
+R32 to R37 come from a review of the plan for the trim and the drawn macro, and R38 to R45 from
+runs of the macro after the supply work, outside the project's benches. "Not built yet" marks a
+test that belongs to a later stage of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -277,3 +278,110 @@ model, the kit's extra DRC decks), and R28 to R31 from a review of the plan that
      - pbias under 80 fF to VSS: one narrow NMOS cascode shared by the eight M2, pbias routed away
        from VSS, no capacitor on nbias or vcas.
      - Rows ``supply_line_move`` and ``supply_iout_move``.
+   * - R32
+     - The trim DAC's gate line breaks the wake: keeping every step positive at 3.5 sigma over
+       240 DACs needs some 80 um2 of branch gate per output, about 4 pF on the DAC line, which a
+       1 uA unit takes some 3 us to lift, and the line is missing from the clamp list.
+     - serious
+     - The DAC line is driven hard while the injector is armed, clamped in power-down, and
+       settles within 0.3 us.
+     - Not built yet (per-output trim): the bank bench at codes 0, 16 and 31 and the wake rows.
+   * - R33
+     - Once a leaf is drawn, its schematic no longer reaches the benches of the models
+       configuration, so a circuit fault that patches only the schematic (``sink_mirror_half_copy``,
+       the trim fault) leaves the extracted leaf unchanged and is missed.
+     - serious
+     - Every circuit fault on a drawn leaf also patches its layout script and builds with
+       ``make netlists layout``, as ``cc_inverting_midpoint`` does.
+     - Not built yet (leaves drawn): the faults of ``signoff/menbias.toml`` at each drawn leaf.
+   * - R34
+     - The kit's Magic antenna script cannot run here (it takes only a ``.mag``, exits 0 on a GDS
+       it cannot find, and looks for its rc file in a folder that does not exist), and the trim
+       switches' gates (0.063 um2) take real antenna violations from long trim nets.
+     - serious
+     - A command bench runs Magic itself on the assembled GDS and fails when its output is
+       missing, with a known-bad case; trim pins beside the bank.
+     - Not built yet (macro assembled): the antenna bench.
+   * - R35
+     - The VSS-drop and output-spread budgets of the drawn bank contradicted each other, and a
+       capacitance-only extraction shows neither.
+     - serious
+     - VSS drop from the bank diode's source to any output source held to 0.08 mV on an
+       upper-metal spine; the bank and the macro extracted with resistance.
+     - Not built yet (bank drawn): the bank bench on the extracted bank, spread printed.
+   * - R36
+     - LVS of the assembled macro fails while the inter-block wire estimates sit inside
+       ``menbias``.
+     - serious
+     - The estimates move to a subcircuit that only the benches instantiate.
+     - Not built yet (macro assembled): LVS of the macro's configuration.
+   * - R37
+     - Layout slips in the plan: ABBAAB for a 1:2 pair, resistor ratios that are not whole numbers
+       of a 6.8 um unit (the monitor's trip moves by -28 or +43 mV), the trim bus across vref.
+     - minor
+     - BABBAB, a 3.4 um resistor unit with the levels derived again, trim pins on the left edge.
+     - Not built yet (leaves drawn): the layout scripts and the monitor bench.
+   * - R38
+     - The monitor kept parts from waking at 1.62 V: its release spread 12.4 mV sigma and reached
+       1.590 V at ss_cold_rlow without mismatch, and at ff_hot its trip (1.535 V) sat below the
+       VDDA at which the line leaves its band on a slow ramp (1.556 V).
+     - serious
+     - A monitor whose trip follows the headroom that the outputs need, with its release at the
+       mean plus 4.5 sigma at most 1.60 V.
+     - ``benches/monitor.sp``: row ``monitor_release`` (30 samples, mean plus 3 sigma at most
+       1.59 V, every corner); ``benches/floor.sp``: row ``monitor_floor_margin`` (trip above the
+       first output's floor on a slow ramp); the crossings and 30 samples at ss_cold_rlow in
+       ``doc/crossings.rst``.
+   * - R39
+     - Fast supply edges move the outputs out of their bands with ``ready`` high (100 ns edges:
+       line 20 to 26 mV, outputs 2.4 to 3.9 % for 0.4 to 0.6 us), which no level monitor can see.
+     - moderate
+     - The datasheet defines ``ready`` as the wake complete and states the moves for 10 ns,
+       100 ns and 1 us edges and for ripple; rejection above 100 kHz is later work.
+     - ``benches/supply.sp`` prints the 100 ns figures; ``doc/datasheet.md``, section Supply
+       steps.
+   * - R40
+     - The datasheet was false in five places against the run it named, and its plots were from an
+       earlier design.
+     - serious
+     - ``scripts/datasheet.py`` writes every table and number of the datasheet and of the README's
+       results from one named CI run, and every plot from that run and ``make datasheet`` on the
+       same commit.
+     - ``tests/test_datasheet.py``: the committed datasheet and results table equal the script's
+       output on the committed values.
+   * - R41
+     - The model's supply terms missed the move during a 1 us supply step by 5 to 9 times, and its
+       buffer delay was clipped at 0.
+     - minor
+     - The model adds the step's transient from the slope of VDDA, with parameters from a block
+       bench, and keeps the buffer delay's sign.
+     - ``model/bench.py``: row ``model_supply`` (line move within 30 % of the transistors' on the
+       1 us step) beside ``model_agree``.
+   * - R42
+     - On 10 us VDDA ramps ``ref_ok`` pulsed for 68 to 196 ns at 1.03 to 1.17 V, because the
+       monitor compared with a tap of a vref that was still rising.
+     - moderate
+     - The monitor reads bad until vref is in its band.
+     - ``benches/startup.sp`` ramps; rows ``ref_ok_rises`` and ``release_rises`` in the wake bench.
+   * - R43
+     - With the clock held, a power-up with ``en`` high could leave ``stup_rel`` set from the
+       flops' random state, so the injector stayed off and the core at zero until the first clock
+       edge.
+     - minor
+     - ``arm`` also follows ``det`` low, so the injector is armed whenever the reference is not
+       good.
+     - ``benches/startup.sp``: a power-up whose clock starts late, row ``startup``.
+   * - R44
+     - The start-up bench ran some 40 us with the clock running and did not finish in 30 minutes
+       at ff_hot on a loaded machine.
+     - moderate
+     - The bench is split into parts that each run in under 5 minutes on one core.
+     - CI time; rows ``startup`` and ``startup_parts``.
+   * - R45
+     - Line rejection falls at the hot 1.62 V crossings: 35.2 dB at ff, 85 C, 1.62 V with
+       resistors low, and 26.2 dB worst over 30 mismatch samples there.
+     - moderate
+     - Stated in ``signoff/pending``; raising it (the line cascode's bias following vref) is later
+       work.
+     - The psrr bench at the crossing ``ff_hot_low_rlow`` of ``signoff/crossings/menbias_crossings.toml``,
+       recorded in ``doc/crossings.rst``.

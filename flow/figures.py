@@ -93,7 +93,8 @@ def pin_markers(path):
 
 
 def figures(report_path, route_path, final_path, pins_path):
-    slack = worst_slack(load_metrics(report_path))
+    report = load_metrics(report_path)
+    slacks = [number(report, key) for key in SLACK_KEYS]
     violations = route_violations(load_metrics(route_path))
     try:
         with open(final_path) as source:
@@ -101,7 +102,7 @@ def figures(report_path, route_path, final_path, pins_path):
     except OSError as error:
         raise FigureError(f"{final_path}: {error}") from None
     markers = pin_markers(pins_path)
-    return slack, violations + markers, markers
+    return slacks, violations + markers, markers
 
 
 def main(argv):
@@ -109,11 +110,13 @@ def main(argv):
         print(__doc__.strip().splitlines()[-1], file=sys.stderr)
         return 2
     try:
-        slack, violations, markers = figures(*argv[1:])
+        (setup, hold), violations, markers = figures(*argv[1:])
     except FigureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"slack_ns = {slack:.4f}")
+    print(f"slack_ns = {min(setup, hold):.4f}")
+    print(f"setup_slack_ns = {setup:.4f}")
+    print(f"hold_slack_ns = {hold:.4f}")
     print(f"pin_markers = {markers}")
     print(f"violations = {violations}")
     return 0

@@ -1,51 +1,305 @@
 #!/usr/bin/env python3
-"""Datasheet plots and figures from the signoff sim runs that make datasheet leaves in build/datasheet."""
+"""Datasheet, README results and plots from one signoff run of both configurations.
+
+usage: datasheet.py collect COMMIT SIGNOFF_DIR EXTRA_DIR VALUES.csv
+       datasheet.py render VALUES.csv
+       datasheet.py plots SIGNOFF_DIR EXTRA_DIR DOC
+"""
 
 import sys
+import tomllib
 from pathlib import Path
 
-import matplotlib
+import numpy as np
 
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-from matplotlib.ticker import NullFormatter  # noqa: E402
-import numpy as np  # noqa: E402
-
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import bank_figures  # noqa: E402
-import buffer_figures  # noqa: E402
-import macro_figures  # noqa: E402
-import measure  # noqa: E402
-import psrr_figures  # noqa: E402
-import supply_figures  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "scripts"))
+import datasheet_values  # noqa: E402
 import waveforms  # noqa: E402
+from waveforms import MeasureError  # noqa: E402
 
+TEMPLATE = ROOT / "scripts" / "datasheet_template.md"
+DATASHEET = ROOT / "doc" / "datasheet.md"
+README = ROOT / "README.md"
+RESULTS_BEGIN = "<!-- results: written by scripts/datasheet.py render -->"
+RESULTS_END = "<!-- end of results -->"
+CONFIG_FILES = (("menbias", ("signoff/menbias.limits.toml", "signoff/menbias.toml")),
+                ("menbias_buffer", ("signoff/menbias_buffer.limits.toml",)))
 CORNERS = ("tt", "ss_cold", "ff_hot")
+COLORS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+MACRO = "extracted buffer, other blocks schematic"
 CHECKED_BENCHES = ("wake", "loop_line", "step", "iout_vcol", "psrr", "supply")
 SUPPLY_EDGES = (("1e-06", "1 us edges"), ("1e-08", "10 ns edges"))
-COLORS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 LINE_CAPACITANCES_PF = (5, 10, 20, 40, 80)
 WAKE_VCOL = "1.5"
 STEP_WINDOW_US = (-0.05, 0.4)
 PSRR_FREQUENCIES_HZ = (1e3, 1e6)
 NOISE_FREQUENCIES_HZ = (1e3, 1e5)
 NOISE_TICKS_NV = (50, 100, 200, 500, 1000, 2000)
+RIPPLE_V = 0.05
 SIZE_IN = (6, 4)
 DPI = 100
 METADATA = {"Software": "make datasheet (scripts/datasheet.py)"}
 
 
+# number formats
+
+def fixed(value, decimals):
+    return f"{value:.{decimals}f}"
+
+
+def span(values, decimals):
+    low, high = fixed(min(values), decimals), fixed(max(values), decimals)
+    return low if low == high else f"{low} to {high}"
+
+
+def significant(value):
+    if float(value).is_integer() and abs(value) < 1e6:
+        return str(int(value))
+    return f"{value:.4g}"
+
+
+# electrical characteristics
+
+def characteristic(values, name, decimals, config="menbias", run=None):
+    """Least, typical (tt) and greatest of a row over its corners and conditions."""
+    every = values.row(name, config=config, run=run)
+    typical = values.row(name, "tt", config=config, run=run)
+    return fixed(min(every), decimals), span(typical, decimals), fixed(max(every), decimals)
+
+
+def electrical_table(values):
+    def row(parameter, conditions, cells, unit, bench, source=MACRO):
+        return f"| {parameter} | {conditions} | {' | '.join(cells)} | {unit} | {bench}, {source} |"
+
+    def tt_only(name, decimals, config="menbias"):
+        return ("", span(values.row(name, "tt", config=config), decimals), "")
+
+    def worst_only(name, decimals, largest=True, config="menbias"):
+        found = values.row(name, config=config)
+        return ("", "", fixed(max(found) if largest else min(found), decimals))
+
+    lines = [
+        "| Parameter | Conditions | Min | Typ | Max | Unit | Bench, simulated |",
+        "|---|---|---|---|---|---|---|",
+        row("Output current, each", "columns at 0.5 and 1.5 V", characteristic(values, "iout", 2), "uA", "bank"),
+        row("Output mismatch, one output against the mean of eight", "sigma of 30 samples, tt",
+            tt_only("iout_mismatch", 2), "%", "bank"),
+        row("Line voltage", "settled, tt", tt_only("line_level_tt", 3), "V", "wake"),
+        row("Line against vref", "settled", characteristic(values, "line_vref", 2), "mV", "wake"),
+        row("Follower error", "vref plus and minus 75 mV", characteristic(values, "follow", 2), "mV", "follow"),
+        row("Buffer offset, line against vref", "sigma of 30 samples, tt", tt_only("offset", 2), "mV", "offset"),
+        row("Wake-up time", "`en` to every current within 1% and the line within 2 mV, four clock phases",
+            characteristic(values, "wake", 2), "us", "wake"),
+        row("`en` to `ready`", "count 16, four clock phases", characteristic(values, "en_to_ready", 2), "us",
+            "wake"),
+        row("`ready` after the last output settles", "count 16", characteristic(values, "function", 2), "us",
+            "wake"),
+        row("`ready` after the last output settles", "count 0, acting as the floor of 9, two clock phases",
+            characteristic(values, "count_ready_margin", 2), "us", "count"),
+        row("Reference start-up", "every power-up case of the start-up bench",
+            characteristic(values, "startup", 2), "us", "startup"),
+        row("Quiescent supply current, VDDA and VDDD", "outputs excluded, tt", tt_only("iq", 1), "uA", "wake"),
+        row("Power-down supply current, VDDA and VDDD", "ff_hot, 1.98 V, outputs at 1.5 V, clock running",
+            worst_only("ipd", 3), "uA", "pd"),
+        row("Phase margin, 20 pF line", "", characteristic(values, "pm_loaded", 1), "deg", "loop"),
+        row("Phase margin, 20 pF line, drawn buffer alone", "",
+            characteristic(values, "pm_loaded", 1, config="menbias_buffer"), "deg", "loop", "extracted"),
+        row("Phase margin, no line", "", characteristic(values, "pm_unloaded", 1), "deg", "loop"),
+        row("Step settling to 1 mV", "0.9 to 1.1 V and back", characteristic(values, "step", 3), "us", "step"),
+        row("Closed-loop overshoot", "10 mV step, with and without the line", characteristic(values, "ring", 1),
+            "%", "ring"),
+        row("Supply rejection, VDDA to the far end of the line", "1 kHz", characteristic(values, "psrr_line", 1),
+            "dB", "psrr"),
+        row("Output current against VDDA", "each output, dc", characteristic(values, "psrr_iout", 2), "%/V",
+            "psrr"),
+        row("Line move on a VDDA step of 0.36 V and back", "1 us edges",
+            characteristic(values, "supply_line_move", 1), "mV", "supply"),
+        row("Output move on a VDDA step of 0.36 V and back", "1 us edges",
+            characteristic(values, "supply_iout_move", 2), "%", "supply"),
+        row("`ready` high with an output out of band", "each mode change",
+            characteristic(values, "modes_ready_invalid", 1), "ns", "modes"),
+        row("Recovery after a mode change", "to every output valid and `ready` high",
+            characteristic(values, "modes_recovery", 2), "us", "modes"),
+        row("VDDA monitor release", "mean plus 3 sigma of 30 samples", characteristic(values, "monitor_release", 3),
+            "V", "monitor", "reference schematic"),
+        row("VDDA monitor trip above the outputs' floor", "slow VDDA ramp",
+            characteristic(values, "monitor_floor_margin", 3), "V", "floor"),
+        row("Model wake-up time against the transistors", "same corner, one wake",
+            characteristic(values, "model_agree", 1), "%", "model", "model against " + MACRO),
+        row("Model line move on a 1 us VDDA step against the transistors", "same corner",
+            characteristic(values, "model_supply", 1), "%", "model", "model against " + MACRO),
+    ]
+    return "\n".join(lines)
+
+
+def numbers(values):
+    """Every number of the datasheet's text, by the name that the template uses."""
+    number = {"commit": values.commit[:7], "electrical_table": electrical_table(values)}
+
+    def worst_corner(name, largest=True):
+        places = values.row_places(name)
+        if not places:
+            raise MeasureError(f"no row {name}")
+        return (max if largest else min)(places, key=lambda place: place[1])[0].split()[0].rstrip(",")
+
+    def per_corner(get, decimals, corners=CORNERS):
+        return {corner: fixed(get(corner), decimals) for corner in corners}
+
+    # sequence
+    number["en_to_ref_ok"] = span(values.derived("wake", "en_to_ref_ok_us"), 2)
+    number["vref_peak"] = fixed(max(values.derived("wake", "vref_peak_v")), 2)
+    number["en_to_ready"] = span(values.row("en_to_ready"), 2)
+    number["ready_margin_min"] = fixed(min(values.row("function")), 2)
+    number["ready_margin_where"] = worst_corner("function", largest=False)
+    number["floor_margin_min"] = fixed(min(values.row("count_ready_margin")), 2)
+    number["floor_margin_where"] = worst_corner("count_ready_margin", largest=False)
+
+    # power-down and sleep
+    number["ipd_max"] = fixed(max(values.row("ipd")), 3)
+    number["ipd_tt_na"] = fixed(min(values.figure("pd", "ipd_ua", "tt")) * 1e3, 1)
+    number["iq_tt"] = fixed(max(values.row("iq", "tt")), 1)
+    number["awake_ua"] = fixed(values.derived("sleep", "awake_ua")[0], 1)
+    for key, at in (("sleep_5us", "5e-06"), ("sleep_100us", "0.0001"), ("sleep_10ms", "0.01")):
+        number[key] = significant(values.derived("sleep", f"sleep_{at}s_ua")[0])
+    number["model_charge"] = fixed(values.derived("sleep", "wake_charge_nc")[0], 2)
+    number["wake_charge_tt"] = fixed(max(values.derived("wake", "wake_charge_nc", "tt")), 2)
+
+    # mode changes and monitor
+    number["ready_invalid_max"] = fixed(max(values.row("modes_ready_invalid")), 1)
+    number["recovery_max"] = fixed(max(values.row("modes_recovery")), 2)
+    trips = {corner: values.figure("monitor", "trip_v", corner) for corner in CORNERS}
+    releases = {corner: values.figure("monitor", "release_v", corner) for corner in CORNERS}
+    number["trip_span"] = span([value for found in trips.values() for value in found], 3)
+    number["release_span"] = span([value for found in releases.values() for value in found], 3)
+    number["release_3sigma_max"] = fixed(max(values.row("monitor_release")), 3)
+    number["response_span"] = span(values.figure("monitor", "response_ns"), 1)
+    number["floor_margin_least"] = fixed(min(values.row("monitor_floor_margin")) * 1e3, 0)
+
+    # line accuracy, noise, rejection
+    number["vref"] = per_corner(lambda corner: float(np.mean(values.figure("wake", "vline_v", corner))), 2)
+    number["line_vref_max"] = fixed(max(values.row("line_vref")), 2)
+    number["follow_max"] = fixed(max(values.row("follow")), 2)
+    number["offset_sigma"] = fixed(max(values.row("offset", "tt")), 2)
+    number["noise"] = per_corner(lambda corner: values.extra("offset", "noise_uv", corner)[0] / 1e3, 2)
+    psrr_1k = values.row("psrr_line")
+    number["psrr_1k"] = span(psrr_1k, 1)
+    number["psrr_100k"] = span(values.figure("psrr", "line_db_100k"), 1)
+    rejection_1m = values.figure("psrr", "line_db_1m")
+    number["psrr_1m"] = span(rejection_1m, 1)
+    ripple = [2 * RIPPLE_V * 10 ** (-decibels / 20) * 1e3 for decibels in rejection_1m]
+    number["ripple_line"] = span(ripple, 1)
+    number["psrr_iout"] = span(values.row("psrr_iout"), 2)
+    margins = {capacitance: [values.extra("loop_line", "pm_deg", corner, f"cline_{capacitance}p")[0]
+                             for corner in CORNERS] for capacitance in (5, 80)}
+    number["pm_5p"] = span(margins[5], 0)
+    number["pm_80p"] = span(margins[80], 0)
+    number["step_max"] = fixed(max(values.row("step")), 2)
+    undershoot = per_corner(lambda corner: values.derived("step", "undershoot_mv", corner)[0], 1)
+    number["undershoot"] = undershoot
+    number["compliance"] = per_corner(lambda corner: values.extra("iout_vcol", "compliance_v", corner)[0], 2)
+
+    # supply steps
+    for edge, key in (("1e-06", "1us"), ("1e-08", "10ns")):
+        number[f"line_move_{key}"] = fixed(max(values.figure("supply", "line_move_mv", run=f"edge_{edge}")), 1)
+        number[f"iout_move_{key}"] = fixed(max(values.figure("supply", "iout_move_pct", run=f"edge_{edge}")), 2)
+    number["line_move_100ns"] = fixed(max(values.extra("supply", "line_move_mv", run="edge_1e-07")), 1)
+    number["iout_move_100ns"] = fixed(max(values.extra("supply", "iout_move_pct", run="edge_1e-07")), 2)
+
+    # sequencer
+    number["seq_checks"] = significant(values.figure("seq", "checks")[0])
+    number["seq_slack"] = fixed(min(values.row("seq_slack")), 3)
+    number["seq_setup"] = fixed(values.figure("flow", "setup_slack_ns")[0], 2)
+    number["seq_hold"] = fixed(values.figure("flow", "hold_slack_ns")[0], 3)
+    return number
+
+
+class Numbers(dict):
+    """Template fields, with corner tables reached as {name[corner]}."""
+
+    def __missing__(self, key):
+        raise MeasureError(f"the template names {key}, which the values do not give")
+
+
+def render_datasheet(values, template):
+    return template.format_map(Numbers(numbers(values)))
+
+
+# results table of the README
+
+def spec_rows():
+    """Every row of each configuration, in the order of its files, with its limits."""
+    rows = []
+    for config, files in CONFIG_FILES:
+        for name in files:
+            with open(ROOT / name, "rb") as source:
+                rows += [(config, spec) for spec in tomllib.load(source).get("spec", [])]
+    return rows
+
+
+def limit_text(spec):
+    unit = f" {spec['unit']}" if spec.get("unit") else ""
+    if "min" in spec and "max" in spec:
+        text = f"{significant(spec['min'])} to {significant(spec['max'])}{unit}"
+    elif "max" in spec:
+        text = f"at most {significant(spec['max'])}{unit}"
+    else:
+        text = f"at least {significant(spec['min'])}{unit}"
+    return text + (" (stretch)" if spec.get("stretch") else "")
+
+
+def worst_text(values, config, spec):
+    places = values.row_places(spec["name"], config)
+    if not places:
+        raise MeasureError(f"no values of row {spec['name']} in {config}")
+    low = min(places, key=lambda place: place[1])
+    high = max(places, key=lambda place: place[1])
+    if "min" in spec and "max" in spec:
+        return f"{significant(low[1])} to {significant(high[1])}", f"{low[0]}; {high[0]}"
+    worst = high if "max" in spec else low
+    return significant(worst[1]), worst[0]
+
+
+def results_table(values):
+    lines = ["| Configuration | Row | Limit | Worst | Where |", "|---|---|---|---|---|"]
+    for config, spec in spec_rows():
+        worst, where = worst_text(values, config, spec)
+        lines.append(f"| {config} | {spec['name']} | {limit_text(spec)} | {worst} | {where} |")
+    return "\n".join(lines)
+
+
+def render_readme(values, readme):
+    if readme.count(RESULTS_BEGIN) != 1 or readme.count(RESULTS_END) != 1:
+        raise MeasureError("the README has no single results section")
+    head, rest = readme.split(RESULTS_BEGIN)
+    _, tail = rest.split(RESULTS_END)
+    return f"{head}{RESULTS_BEGIN}\n{results_table(values)}\n{RESULTS_END}{tail}"
+
+
+# plots
+
+def spec_folder(runs, bench):
+    """A bench's spec folder: the CI run's own, or a sweep of make datasheet with a folder of its own."""
+    own = Path(runs) / bench / "spec"
+    return own if own.is_dir() else Path(runs)
+
+
 def run_table(runs, bench, run, name):
-    folder = Path(runs) / bench / "spec" / bench / run
+    import measure
+
+    folder = spec_folder(runs, bench) / bench / run
     if bench in CHECKED_BENCHES:
         try:
             measure.bench_lines(bench, str(folder))
-        except waveforms.MeasureError as error:
-            raise waveforms.MeasureError(f"{folder}: {error}") from error
+        except MeasureError as error:
+            raise MeasureError(f"{folder}: {error}") from error
     return waveforms.read_table(folder / name)
 
 
 def save(figure, doc, name):
+    import matplotlib.pyplot as plt
+
     figure.tight_layout()
     path = Path(doc) / name
     figure.savefig(path, dpi=DPI, metadata=METADATA)
@@ -64,10 +318,10 @@ def report(name, corner, value, unit):
     print(f"{name} {corner} = {value:.4g} {unit}")
 
 
-def plot_wake(runs, doc):
+def plot_wake(ci, doc):
     figure, (line_axis, current_axis) = plt.subplots(2, 1, sharex=True, figsize=SIZE_IN)
     for corner in CORNERS:
-        table = run_table(runs, "wake", f"{corner}_vcol_{WAKE_VCOL}", "wake.dat")
+        table = run_table(ci, "wake", f"{corner}_vcol_{WAKE_VCOL}", "wake.dat")
         enable, end = macro_figures.wake_windows(table)[0]
         figures = macro_figures.one_wake(table, enable, end)
         time = waveforms.column(table, "time")
@@ -91,12 +345,12 @@ def plot_wake(runs, doc):
     save(figure, doc, "menbias_wake.png")
 
 
-def plot_line_margin(runs, doc):
+def plot_line_margin(extra, doc):
     figure, axis = plt.subplots(figsize=SIZE_IN)
     for corner in CORNERS:
         margins = []
         for capacitance in LINE_CAPACITANCES_PF:
-            table = run_table(runs, "loop_line", f"{corner}_cline_{capacitance}p", "loop_line.dat")
+            table = run_table(extra, "loop_line", f"{corner}_cline_{capacitance}p", "loop_line.dat")
             margins.append(buffer_figures.line_loop_figures(table)["pm_deg"])
         axis.plot(LINE_CAPACITANCES_PF, margins, marker="o", color=COLORS[corner], label=corner)
         report(f"pm_{LINE_CAPACITANCES_PF[0]}pf_deg", corner, margins[0], "deg")
@@ -113,10 +367,10 @@ def plot_line_margin(runs, doc):
     save(figure, doc, "menbias_pm_cline.png")
 
 
-def plot_step(runs, doc):
+def plot_step(ci, doc):
     figure, axes = plt.subplots(1, 2, sharey=True, figsize=SIZE_IN)
     for corner in CORNERS:
-        table = run_table(runs, "step", corner, "step.dat")
+        table = run_table(ci, "step", corner, "step.dat")
         time = waveforms.column(table, "time")
         for axis, edge in zip(axes, buffer_figures.step_edges(table)):
             since = (time - edge) * 1e6
@@ -137,10 +391,10 @@ def plot_step(runs, doc):
     save(figure, doc, "menbias_step.png")
 
 
-def plot_iout_vcol(runs, doc):
+def plot_iout_vcol(extra, doc):
     figure, axis = plt.subplots(figsize=SIZE_IN)
     for corner in CORNERS:
-        voltage, currents = bank_figures.column_ramp(run_table(runs, "iout_vcol", corner, "iout_vcol.dat"))
+        voltage, currents = bank_figures.column_ramp(run_table(extra, "iout_vcol", corner, "iout_vcol.dat"))
         figures = bank_figures.compliance_figures(voltage, currents)
         for index, current in enumerate(currents):
             axis.plot(voltage, current * 1e6, color=COLORS[corner], linewidth=0.8,
@@ -159,10 +413,10 @@ def plot_iout_vcol(runs, doc):
     save(figure, doc, "menbias_iout_vcol.png")
 
 
-def plot_noise_psrr(runs, doc):
+def plot_noise_psrr(ci, extra, doc):
     figure, (noise_axis, rejection_axis) = plt.subplots(2, 1, sharex=True, figsize=SIZE_IN)
     for corner in CORNERS:
-        frequency, density = buffer_figures.noise_spectrum(run_table(runs, "offset", corner, "line_noise.dat"))
+        frequency, density = buffer_figures.noise_spectrum(run_table(extra, "offset", corner, "line_noise.dat"))
         noise_axis.loglog(frequency, density * 1e9, color=COLORS[corner], label=corner)
         for at in NOISE_FREQUENCIES_HZ:
             report(f"noise_{frequency_label(at)}_nv", corner, buffer_figures.noise_density_at(frequency, density, at) * 1e9,
@@ -170,7 +424,7 @@ def plot_noise_psrr(runs, doc):
         report(f"noise_{frequency_label(frequency[0])}_to_{frequency_label(frequency[-1])}_uv", corner,
                buffer_figures.integrated_noise(frequency, density) * 1e6, "uV rms")
 
-        frequency, rejection = psrr_figures.rejection_curve(run_table(runs, "psrr", corner, "psrr.dat"))
+        frequency, rejection = psrr_figures.rejection_curve(run_table(ci, "psrr", corner, "psrr.dat"))
         rejection_axis.semilogx(frequency, rejection, color=COLORS[corner])
         for at in PSRR_FREQUENCIES_HZ:
             report(f"psrr_{frequency_label(at)}_db", corner, waveforms.log_interpolate(frequency, rejection, at), "dB")
@@ -187,11 +441,11 @@ def plot_noise_psrr(runs, doc):
     save(figure, doc, "menbias_noise_psrr.png")
 
 
-def plot_model(runs, doc):
+def plot_model(ci, doc):
     figure, axes = plt.subplots(len(CORNERS), 1, sharex=True, figsize=(6, 6))
     for axis, corner in zip(axes, CORNERS):
         for name, style in (("wake.dat", "-"), ("model_wake.dat", "--")):
-            table = run_table(runs, "model", corner, name)
+            table = run_table(ci, "model", corner, name)
             time = waveforms.column(table, "time")
             enable, _ = macro_figures.wake_windows(table)[0]
             since = (time - enable) * 1e6
@@ -207,11 +461,11 @@ def plot_model(runs, doc):
     save(figure, doc, "menbias_model_wake.png")
 
 
-def plot_supply(runs, doc):
+def plot_supply(ci, doc):
     figure, (line_axis, current_axis) = plt.subplots(2, 1, sharex=True, figsize=SIZE_IN)
     for corner in CORNERS:
         for edge, label in SUPPLY_EDGES:
-            table = run_table(runs, "supply", f"{corner}_edge_{edge}", "supply.dat")
+            table = run_table(ci, "supply", f"{corner}_edge_{edge}", "supply.dat")
             figures = supply_figures.supply_figures(table)
             for name in ("line_move_mv", "iout_move_pct"):
                 values = [value for key, value in figures if key == name]
@@ -251,21 +505,54 @@ def plot_sleep(path, doc):
     save(figure, doc, "menbias_sleep.png")
 
 
+
+
+def load_plotting():
+    global plt, NullFormatter, bank_figures, buffer_figures, macro_figures, psrr_figures, supply_figures
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.ticker import NullFormatter
+    import bank_figures
+    import buffer_figures
+    import macro_figures
+    import psrr_figures
+    import supply_figures
+
+
+def plots(signoff_dir, extra, doc):
+    load_plotting()
+    ci = Path(signoff_dir) / "menbias" / "spec"
+    plot_sleep(Path(extra) / "sleep.dat", doc)
+    plot_model(ci, doc)
+    plot_wake(ci, doc)
+    plot_line_margin(extra, doc)
+    plot_step(ci, doc)
+    plot_iout_vcol(extra, doc)
+    plot_noise_psrr(ci, extra, doc)
+    plot_supply(ci, doc)
+
+
+def render(values_path):
+    values = datasheet_values.Values(values_path)
+    DATASHEET.write_text(render_datasheet(values, TEMPLATE.read_text()))
+    README.write_text(render_readme(values, README.read_text()))
+    print(f"wrote {DATASHEET} and the results of {README} from the run of {values.commit}")
+
+
 def main(argv):
-    if len(argv) != 3:
-        print("usage: datasheet.py RUNS DOC", file=sys.stderr)
-        return 2
-    runs, doc = argv[1], argv[2]
     try:
-        plot_sleep(Path(runs) / "sleep.dat", doc)
-        plot_model(runs, doc)
-        plot_wake(runs, doc)
-        plot_line_margin(runs, doc)
-        plot_step(runs, doc)
-        plot_iout_vcol(runs, doc)
-        plot_noise_psrr(runs, doc)
-        plot_supply(runs, doc)
-    except waveforms.MeasureError as error:
+        if len(argv) == 6 and argv[1] == "collect":
+            datasheet_values.write(datasheet_values.collect(*argv[2:5]), argv[5])
+        elif len(argv) == 3 and argv[1] == "render":
+            render(argv[2])
+        elif len(argv) == 5 and argv[1] == "plots":
+            plots(*argv[2:])
+        else:
+            print(__doc__.strip().split("usage: ")[1], file=sys.stderr)
+            return 2
+    except (MeasureError, OSError, KeyError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     return 0

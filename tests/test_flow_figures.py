@@ -79,6 +79,8 @@ def test_printed_figures():
     assert result.returncode == 0, result.stderr
     lines = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(lines["slack_ns"]) == pytest.approx(-0.25, abs=1e-4)
+    assert float(lines["setup_slack_ns"]) == pytest.approx(-0.25, abs=1e-4)
+    assert float(lines["hold_slack_ns"]) == pytest.approx(0.5, abs=1e-4)
     assert lines["pin_markers"] == "4"
     assert lines["violations"] == "13"
 
@@ -87,6 +89,9 @@ def test_printed_clean_pins():
     result = run("report_hold_worse.json", "route.json", "final.log", "pin_label_clean.lyrdb")
     assert result.returncode == 0, result.stderr
     lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(lines["slack_ns"]) == pytest.approx(0.125, abs=1e-4)
+    assert float(lines["hold_slack_ns"]) == pytest.approx(0.125, abs=1e-4)
+    assert float(lines["setup_slack_ns"]) > float(lines["hold_slack_ns"])
     assert lines["pin_markers"] == "0"
     assert lines["violations"] == "9"
 
