@@ -132,3 +132,28 @@ same runs read 4.1 % and 11.3 %, because the cascoded reference's last percent s
 than one time constant through its 10 % and 1 % points implies. The buffer delay reads 0 at both
 corners, since the line leaves 0 V within a few nanoseconds of ``buf_en`` now that the buffer's
 bias starts with ``on``.
+
+Line rejection at the hot 1.62 V crossings
+------------------------------------------
+
+The psrr bench was run at the three hot 1.62 V crossings on the schematic netlists of commit
+22c789f, without mismatch and with 30 fixed-seed mismatch samples (seeds 1 to 30) at the two worst:
+
+.. code-block:: sh
+
+   signoff sim signoff/crossings/menbias_crossings.toml psrr --corner ff_hot_low_rlow,ff_hot_low,ss_hot_low
+   signoff sim signoff/crossings/menbias_crossings.toml psrr --corner ff_hot_low_rlow,ss_hot_low --samples 30
+
+``ff_hot_low_rlow`` is ff, 85 C, 1.62 V with resistors and capacitors low.
+
+.. csv-table::
+   :header: "Crossing", "line rejection at 1 kHz / 100 kHz / 1 MHz (dB)", "outputs (%/V)", "1 kHz over 30 samples: mean, sigma, least (dB)", "samples under 40 dB"
+
+   "ff_hot_low_rlow", "35.1 / 33.2 / 19.9", "0.20", "35.0, 2.6, 29.5", "30 of 30"
+   "ff_hot_low", "39.6 / 35.7 / 21.4", "0.18", "not run", ""
+   "ss_hot_low", "40.0 / 35.3 / 20.4", "0.23", "39.9, 1.9, 35.6", "15 of 30"
+
+The line branch's output cascode is biased from VDDA, so its margin over Vdsat shrinks as vref
+rises with temperature and falls with the resistors, and the branch's output conductance rises
+there. These misses of the project's row ``psrr_line`` stand in ``signoff/pending``. The outputs'
+sensitivity holds at every crossing.
