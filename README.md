@@ -56,61 +56,23 @@ devices' gm well above the pair's, which damps the loop through Cc without degen
 
 ## Results
 
-The figures below come from the CI run of commit acfdd0c, one whole `signoff run` of each
-configuration on a clean clone. `signoff/menbias_buffer.toml` ended SIGNOFF PASS; `signoff/menbias.toml`
-met every row but model_agree, which read 16.0 % at ff_hot. The model's fit of the reference was then
-changed (commit df31cb8), and the model row below comes from `signoff sim signoff/menbias.toml model`
-at tt, ss_cold and ff_hot on commit aecbf83, whose transistor figures equal the CI run's. The buffer is simulated from its extracted
-layout in every bench, the reference, mirror bank and switches from their schematic netlists, and
-the sequencer from the flow's routed netlist as the kit's transistor cells; signoff labels each row
-by its least-drawn block, so its table reads "on the schematic". Each figure is the worst over tt,
-ss_cold and ff_hot and both column voltages where the row names them. The drawn buffer alone reads
-its loaded phase margin after extraction from 74.6 to 78.0 degrees. The datasheet,
-`doc/datasheet.md`, has the typical values and the figures that no row judges.
+The table below is written by `scripts/datasheet.py render` from the CI run named in the
+datasheet (`doc/datasheet.md`, section "How the figures were made"), one `signoff run` of each
+configuration. Each figure is the worst over the row's corners (tt, ss_cold and ff_hot unless the
+row names fewer) and its conditions, with where it was read. The buffer is simulated from its
+extracted layout in every bench of `signoff/menbias.toml`, the reference, mirror bank and switches
+from their schematic netlists, and the sequencer from the flow's routed netlist as the kit's
+transistor cells; signoff labels each such row by its least-drawn block, so its own table reads
+"on the schematic". `signoff/menbias_buffer.toml` judges the drawn buffer alone after extraction.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| wake (us) | at most 3 | 1.39 | ss_cold |
-| wake_stretch (us) | at most 1.5 (stretch) | 1.39 | ss_cold |
-| function: ready after every output settled (us of margin) | at least 0 | 0.87 | ff_hot |
-| en to ready at count 16, worst of four clock phases (us) | at most 3 | 2.45 | ss_cold |
-| ref_ok and buf_en rising edges in one wake | at most 1 | 1 | every corner |
-| line excursion after its first approach (% of vref) | at most 2 | 0.10 | ff_hot |
-| iq (uA) | at most 200 | 168.6 | tt |
-| pm_loaded (deg) | at least 50 | 78.7 | ff_hot |
-| pm_unloaded (deg) | at least 40 | 84.0 | ff_hot |
-| step settling (us) | at most 1 | 0.20 | ss_cold |
-| ring: closed-loop 10 mV step overshoot (%) | at most 20 | 2.1 | ss_cold |
-| iout (uA) | 5 to 17 | 8.27 to 13.75 | ss_cold, ff_hot |
-| iout_mismatch sigma (%) | at most 1.5 | 0.68 | tt, 30 samples |
-| offset sigma, line against vref (mV) | at most 3 | 1.73 | tt, 30 samples |
-| ipd (uA) | at most 0.5 | 0.042 | ff_hot, VDDD 1.98 V |
-| startup, 1 us and 20 us VDDA ramps (us) | at most 3 | 1.18 | ff_hot |
-| ready high with an output out of band, per mode change (ns) | at most 100 | 69.5 | ff_hot, VDDA dip |
-| recovery after a mode change (us) | at most 3 | 2.42 | ss_cold |
-| ready drops and restarts in a sag to 1.62 V | 0 | 0 | every corner |
-| line against vref (mV) | at most 2 | 1.21 | ff_hot |
-| line voltage at tt (V) | 0.98 to 1.02 | 1.001 | tt |
-| follower error, 0.8 to 1.25 V at tt (mV) | at most 2 | 0.49 | tt |
-| follower error, vref plus and minus 75 mV (mV) | at most 2 | 1.26 | ff_hot |
-| count_ready_margin: ready after settling at count 0 (us) | at least 0 | 0.17 | ff_hot |
-| supply_restarts and supply_ready_drops, 10 ns and 1 us edges | 0 | 0 | every corner |
-| supply_line_move, 1 us edges (mV) | at most 10 | 8.4 | ff_hot |
-| supply_iout_move, 1 us edges (%) | at most 1.5 | 0.63 | ss_cold |
-| psrr_line at 1 kHz (dB) | at least 40 | 47.6 | ss_cold |
-| psrr_iout (%/V) | at most 1 | 0.27 | ss_cold |
-| model_agree: model wake against the transistors (%) | at most 15 | 5.8 | ss_cold, model bench on aecbf83 |
-| seq_bench: sequencer bench failures | at most 0 | 0 | Icarus |
-| seq_slack: worst setup and hold slack, slow and fast (ns) | at least 0 | 0.23 | hold |
-| seq_violations: routing, antenna, unrouted nets and pin-label markers | at most 0 | 0 | routed sequencer |
+<!-- results: written by scripts/datasheet.py render -->
+<!-- end of results -->
 
-With 10 ns edges on the supply steps the line moves up to 31.1 mV (ff_hot) and the outputs up to
-5.9 % (ss_cold), printed by the supply bench and judged by no row. Five planted faults are caught:
-`cc_inverting_midpoint` (pm_loaded), `sink_mirror_half_copy` (iout), `ready_count_short` and
-`ready_flop_only_cleared` (seq_bench), and the layout fault `cc_plates_swapped` (LVS of the drawn
-buffer). The crossings of the specification's ranges are recorded in `doc/crossings.rst`.
-`signoff/pending` lists the line's rejection at the ff_hot_low crossing (39.6 dB against the 40 dB
-row).
+Five planted faults are caught: `cc_inverting_midpoint` (pm_loaded), `sink_mirror_half_copy` (iout),
+`ready_count_short` and `ready_flop_only_cleared` (seq_bench), and the layout fault
+`cc_plates_swapped` (LVS of the drawn buffer). The crossings of the specification's ranges are
+recorded in `doc/crossings.rst`. `signoff/pending` lists the line's rejection at the hot 1.62 V
+crossings, which misses the project's 40 dB row there.
 
 ## Use
 
