@@ -19,7 +19,10 @@ rm -f "$out/menbias_seq.cdl" "$out/pin_label.lyrdb"
 mkdir -p "$out/home"
 
 # flow
-# HOME points into the output folder, so the tools write nothing outside it.
+# HOME points into the output folder, so the tools write nothing outside it. The flow's own make
+# must not join the jobserver of a make that called this script: under make -j it then runs its
+# steps out of order and stops on a missing floorplan SDC.
+unset MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES
 start=$(date +%s)
 status=0
 HOME="$out/home" make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$out" \

@@ -330,9 +330,9 @@ T {minimum, parallel pull-down} -20 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1500 0 0 {name=M50 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1470 0 1 {name=l50d lab=arm}
 C {lab_pin.sym} 380 1500 0 0 {name=l50g lab=stup_rel_a}
-C {lab_pin.sym} 420 1530 0 1 {name=l50s lab=VSS}
+C {lab_pin.sym} 420 1530 0 1 {name=l50s lab=arm_n_stack}
 C {lab_pin.sym} 420 1500 0 1 {name=l50b lab=VSS}
-T {minimum, parallel pull-down} 380 1550 0 0 0.2 0.2 {}
+T {minimum, in series with M58} 380 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=M51 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1470 0 1 {name=l51s lab=VDDA}
 C {lab_pin.sym} 780 1500 0 0 {name=l51g lab=on_b}
@@ -370,6 +370,20 @@ C {lab_pin.sym} 2780 1500 0 0 {name=l56g lab=buf_on}
 C {lab_pin.sym} 2820 1530 0 1 {name=l56s lab=VSS}
 C {lab_pin.sym} 2820 1500 0 1 {name=l56b lab=VSS}
 T {minimum, releases the line clamp} 2780 1550 0 0 0.2 0.2 {}
+T {arm also follows det low, so the injector is armed whenever the reference is not good,
+whatever state the sequencer's flops took at power-up. the injector itself is gated by the core detector.} 3160 1060 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 1200 0 0 {name=M57 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 1170 0 1 {name=l57s lab=arm_stack}
+C {lab_pin.sym} 3180 1200 0 0 {name=l57g lab=det}
+C {lab_pin.sym} 3220 1230 0 1 {name=l57d lab=arm}
+C {lab_pin.sym} 3220 1200 0 1 {name=l57b lab=VDDA}
+T {W 0.84, two in series} 3180 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 1500 0 0 {name=M58 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 1470 0 1 {name=l58d lab=arm_n_stack}
+C {lab_pin.sym} 3180 1500 0 0 {name=l58g lab=det}
+C {lab_pin.sym} 3220 1530 0 1 {name=l58s lab=VSS}
+C {lab_pin.sym} 3220 1500 0 1 {name=l58b lab=VSS}
+T {minimum, in series with M50} 3180 1550 0 0 0.2 0.2 {}
 T {det to vddd} -40 1700 0 0 0.3 0.3 {}
 T {det_b is made on vddd, so a vdda collapse that takes det low still raises det_b and resets the latch.
 a complement made on vdda would fall with det and leave ref_ok high.} -40 1640 0 0 0.25 0.25 {}
