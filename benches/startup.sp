@@ -9,6 +9,9 @@ startup: reference start-up from a slow and a 1 us VDDA ramp with en high, with 
 * tolerance at these time steps, so it is tightened in every bench with logic
 .option trtol=1
 
+* KLU gives the same waveforms as the default solver here, in two thirds of the time
+.option klu
+
 * Each microsecond with the clock running costs some 30 s of ngspice at ff_hot, so the cases run
 * in four parts, side by side, and the clock is held where the sequencer has nothing to act on.
 * Each part's pattern is a source scaled by 1 in its own part and by 0 in the others, in series
