@@ -16,6 +16,8 @@ from waveforms import MeasureError, read_table  # noqa: E402
 
 WAKE_RUN = ("tran 1n 17.575u 0 10n", "tran 1n 3.9u 0 10n")
 WAKE_STOP_NS = 3900
+SUPPLY_POINTS_V = (1.62, 1.8, 1.98)
+SUPPLY_STOP_NS = 12100
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -78,6 +80,17 @@ def run_model(parameter_values, folder, vdda, vddd):
     return read_table(table)
 
 
+def run_model_supply(parameter_values, folder, vdda, vddd):
+    """The model through the supply bench's 1 us step, from the end of the range nearest the corner's supply."""
+    start, end = (min(SUPPLY_POINTS_V), max(SUPPLY_POINTS_V))
+    if vdda >= 1.7:
+        start, end = end, start
+    table = os.path.join(folder, "model_supply_model.dat")
+    icarus.run("supply_tb", parameter_values, folder, table,
+               [("FROM_V", start), ("TO_V", end), ("VDDD_V", vddd), ("STOP_NS", SUPPLY_STOP_NS)])
+    return read_table(table)
+
+
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
@@ -102,15 +115,26 @@ def main():
     values.update(parameters.monitor_parameters(log))
     simulate("pd", deck("benches/pd.sp", header, netlist), folder, "pd.dat")
     values.update(parameters.power_down_parameters(table("pd.dat")))
-    simulate("psrr", deck("benches/psrr.sp", header, netlist), folder, "psrr.dat")
-    values.update(parameters.supply_parameters(table("psrr.dat"), values["VREF_V"]))
+
+    # supply terms from AC at each end and the middle of the supply range
+    psrr = {}
+    for supply in SUPPLY_POINTS_V:
+        place = os.path.join(folder, f"model_psrr_{supply:.2f}")
+        os.makedirs(place, exist_ok=True)
+        with open(os.path.join(place, ".spiceinit"), "w") as handle:
+            handle.write(SPICEINIT)
+        text = deck("benches/model_psrr.sp", header, netlist, (".param supply={vdd}", f".param supply={supply}"))
+        simulate("model_psrr", text, place, "model_psrr.dat")
+        psrr[supply] = read_table(os.path.join(place, "model_psrr.dat"))
+    values.update(parameters.supply_parameters(psrr))
     values["SUPPLY_V"] = vdda
 
     # one wake of the whole macro on transistors, which also gives the quiescent current
     simulate("wake", deck("benches/wake.sp", header, netlist, WAKE_RUN), folder, "wake.dat")
     transistors = parameters.transistor_wake(table("wake.dat"))
     values["IQ_UA"] = transistors["iq_ua"]
-    values.update(parameters.wake_buffer_delay(table("wake.dat"), values["SLEW_UP_V_US"]))
+    values.update(parameters.wake_detect_delay(table("wake.dat")))
+    buffer_delay = parameters.wake_buffer_delay(table("wake.dat"), values["SLEW_UP_V_US"])
 
     with open(os.path.join(folder, "model_parameters.txt"), "w") as handle:
         for name in sorted(values):
@@ -119,6 +143,11 @@ def main():
     # the same wake in the model
     model = parameters.transistor_wake(run_model(values, folder, vdda, vddd))
 
+    # the supply bench's 1 us step on transistors, without the clock, and in the model
+    simulate("model_supply", deck("benches/model_supply.sp", header, netlist), folder, "model_supply.dat")
+    supply_transistors = parameters.supply_moves(table("model_supply.dat"))
+    supply_model = parameters.supply_moves(run_model_supply(values, folder, vdda, vddd))
+
     for name in sorted(values):
         print(f"{name.lower()} = {values[name]:.6g}")
     print(f"wake_transistor_us = {transistors['wake_us']:.6g}")
@@ -126,6 +155,15 @@ def main():
     print(f"en_to_ready_transistor_us = {transistors['en_to_ready_us']:.6g}")
     print(f"en_to_ready_model_us = {model['en_to_ready_us']:.6g}")
     print(f"wake_error_pct = {parameters.wake_error_pct(model['wake_us'], transistors['wake_us']):.6g}")
+    print(f"buffer_delay_ns = {buffer_delay:.6g}")
+    print(f"supply_line_move_mv = {supply_transistors['line_mv']:.6g}")
+    print(f"supply_line_move_model_mv = {supply_model['line_mv']:.6g}")
+    print(f"supply_error_pct = "
+          f"{parameters.relative_error_pct(supply_model['line_mv'], supply_transistors['line_mv']):.6g}")
+    print(f"supply_iout_move_pct = {supply_transistors['iout_pct']:.6g}")
+    print(f"supply_iout_move_model_pct = {supply_model['iout_pct']:.6g}")
+    print(f"supply_iout_error_pct = "
+          f"{parameters.relative_error_pct(supply_model['iout_pct'], supply_transistors['iout_pct']):.6g}")
     return 0
 
 

@@ -14,10 +14,26 @@ module menbias_model #(
     parameter real RELEASE_V = 1.53,
     parameter real MONITOR_DELAY_NS = 15.0,
 
-    // supply sensitivity of the settled outputs, about the supply at which they were taken
+    // supply terms over the supply range: the change in % from its middle to either end, and the
+    // move in % per V/us of supply slope at the ends and the middle, with its time constant
     parameter real SUPPLY_V = 1.8,
-    parameter real LINE_PCT_PER_V = 0.5,
-    parameter real IOUT_PCT_PER_V = 0.5,
+    parameter real SUPPLY_LOW_V = 1.62,
+    parameter real SUPPLY_MID_V = 1.8,
+    parameter real SUPPLY_HIGH_V = 1.98,
+    parameter real REF_LOW_PCT = -0.2,
+    parameter real REF_HIGH_PCT = 0.1,
+    parameter real BUFFER_LOW_PCT = 0.0,
+    parameter real BUFFER_HIGH_PCT = 0.0,
+    parameter real IOUT_LOW_PCT = -0.05,
+    parameter real IOUT_HIGH_PCT = 0.05,
+    parameter real REF_SLOPE_LOW_PCT_PER_V_US = 2.0,
+    parameter real REF_SLOPE_MID_PCT_PER_V_US = 1.5,
+    parameter real REF_SLOPE_HIGH_PCT_PER_V_US = 1.4,
+    parameter real REF_SLOPE_TAU_NS = 170.0,
+    parameter real IOUT_SLOPE_LOW_PCT_PER_V_US = 1.2,
+    parameter real IOUT_SLOPE_MID_PCT_PER_V_US = 1.0,
+    parameter real IOUT_SLOPE_HIGH_PCT_PER_V_US = 0.9,
+    parameter real IOUT_SLOPE_TAU_NS = 85.0,
 
     // column outputs
     parameter real IOUT_UA = 10.0,
@@ -25,7 +41,6 @@ module menbias_model #(
     parameter real BANK_TAU_NS = 180.0,
 
     // line buffer
-    parameter real BUFFER_DELAY_NS = 380.0,
     parameter real SLEW_UP_V_US = 3.4,
     parameter real SLEW_DOWN_V_US = 3.0,
     parameter real CROSSOVER_MHZ = 2.0,
@@ -79,6 +94,31 @@ module menbias_model #(
     localparam real SLEW_UP = SLEW_UP_V_US * 1.0e-3;
     localparam real SLEW_DOWN = SLEW_DOWN_V_US * 1.0e-3;
 
+    // piecewise linear over the supply range, held beyond its ends
+    function automatic real over_supply(input real supply, input real low, input real middle, input real high);
+        if (supply <= SUPPLY_LOW_V) return low;
+        if (supply >= SUPPLY_HIGH_V) return high;
+        if (supply < SUPPLY_MID_V)
+            return low + (middle - low) * (supply - SUPPLY_LOW_V) / (SUPPLY_MID_V - SUPPLY_LOW_V);
+        return middle + (high - middle) * (supply - SUPPLY_MID_V) / (SUPPLY_HIGH_V - SUPPLY_MID_V);
+    endfunction
+
+    // dc change in % from the supply at which VREF_V and IOUT_UA were taken
+    function automatic real ref_dc(input real supply);
+        return over_supply(supply, REF_LOW_PCT, 0.0, REF_HIGH_PCT)
+               - over_supply(SUPPLY_V, REF_LOW_PCT, 0.0, REF_HIGH_PCT);
+    endfunction
+
+    function automatic real buffer_dc(input real supply);
+        return over_supply(supply, BUFFER_LOW_PCT, 0.0, BUFFER_HIGH_PCT)
+               - over_supply(SUPPLY_V, BUFFER_LOW_PCT, 0.0, BUFFER_HIGH_PCT);
+    endfunction
+
+    function automatic real iout_dc(input real supply);
+        return over_supply(supply, IOUT_LOW_PCT, 0.0, IOUT_HIGH_PCT)
+               - over_supply(SUPPLY_V, IOUT_LOW_PCT, 0.0, IOUT_HIGH_PCT);
+    endfunction
+
     // monitor with hysteresis
     // A dip that is back above the trip before the comparator's delay has run out is not seen.
     logic supply_good, below_trip;
@@ -102,8 +142,9 @@ module menbias_model #(
     logic powered;
     assign powered = en && !pd && supply_good;
 
-    realtime powered_since, enabled_since;
+    realtime powered_since, detect_at;
     real ref_level, bank_level, speed;
+    real last_vdda, ref_slope_pct, iout_slope_pct;
     logic held, buffer_on;
 
     initial begin
@@ -111,16 +152,33 @@ module menbias_model #(
         bank_level = 0.0;
         speed = 0.0;
         vline = 0.0;
+        ref_slope_pct = 0.0;
+        iout_slope_pct = 0.0;
         held = 1'b0;
         buffer_on = 1'b0;
     end
 
-    always @(posedge powered) powered_since = $realtime;
+    always @(posedge powered) begin
+        powered_since = $realtime;
+        detect_at = $realtime + DETECT_DELAY_NS;
+        last_vdda = vdda;
+    end
 
     always @(negedge powered) begin
         ref_level = 0.0;
         bank_level = 0.0;
+        ref_slope_pct = 0.0;
+        iout_slope_pct = 0.0;
         held = 1'b0;
+    end
+
+    // The detector is timed exactly, off the step grid: a ref_ok rounded to the next step can
+    // cross a clock edge that the transistors' ref_ok misses. The #0 lets detect_at be set first.
+    always begin
+        wait (powered && !held);
+        #0;
+        if ($realtime < detect_at - 1.0e-3) #(detect_at - $realtime);
+        if (powered && $realtime >= detect_at - 1.0e-3) held = 1'b1;
     end
 
     assign ref_ok = powered && held;
@@ -131,8 +189,6 @@ module menbias_model #(
     );
 
     // the line is clamped to VSS until the buffer is enabled
-    always @(posedge buf_en) enabled_since = $realtime;
-
     always @(negedge buf_en) begin
         buffer_on = 1'b0;
         speed = 0.0;
@@ -140,23 +196,37 @@ module menbias_model #(
     end
 
     // time steps while anything moves
-    real elapsed, accel;
+    real elapsed, accel, slope;
     always begin
         wait (powered || buf_en);
         #(STEP_NS);
 
         if (powered) begin
             elapsed = $realtime - powered_since;
-            if (elapsed >= DETECT_DELAY_NS) held = 1'b1;
             if (elapsed >= REF_DELAY_NS)
                 ref_level = ref_level + (1.0 - ref_level) * (1.0 - $exp(-STEP_NS / REF_TAU_NS));
             if (elapsed >= BANK_DELAY_NS)
                 bank_level = bank_level + (1.0 - bank_level) * (1.0 - $exp(-STEP_NS / BANK_TAU_NS));
+
+            // On a supply ramp pbias must follow VDDA, and its capacitance to VSS draws C dV/dt
+            // from M3 alone, so vref (through the line branch) and every output move with the slope
+            // until the core's loop has recharged pbias: a first-order high-pass of VDDA.
+            slope = (vdda - last_vdda) / STEP_NS * 1.0e3;
+            last_vdda = vdda;
+            ref_slope_pct = ref_slope_pct
+                + (over_supply(vdda, REF_SLOPE_LOW_PCT_PER_V_US, REF_SLOPE_MID_PCT_PER_V_US,
+                               REF_SLOPE_HIGH_PCT_PER_V_US) * slope - ref_slope_pct)
+                * (1.0 - $exp(-STEP_NS / REF_SLOPE_TAU_NS));
+            iout_slope_pct = iout_slope_pct
+                + (over_supply(vdda, IOUT_SLOPE_LOW_PCT_PER_V_US, IOUT_SLOPE_MID_PCT_PER_V_US,
+                               IOUT_SLOPE_HIGH_PCT_PER_V_US) * slope - iout_slope_pct)
+                * (1.0 - $exp(-STEP_NS / IOUT_SLOPE_TAU_NS));
         end
 
-        if (buf_en && $realtime - enabled_since >= BUFFER_DELAY_NS) buffer_on = 1'b1;
+        // the buffer follows vref, and adds its own supply rejection
+        if (buf_en) buffer_on = 1'b1;
         if (buffer_on) begin
-            accel = OMEGA * OMEGA * (vref - vline) - 2.0 * ZETA * OMEGA * speed;
+            accel = OMEGA * OMEGA * (vref + 0.01 * VREF_V * buffer_dc(vdda) - vline) - 2.0 * ZETA * OMEGA * speed;
             speed = speed + accel * STEP_NS;
             if (speed > SLEW_UP) speed = SLEW_UP;
             if (speed < -SLEW_DOWN) speed = -SLEW_DOWN;
@@ -166,8 +236,8 @@ module menbias_model #(
 
     // outputs and supply current
     always @* begin
-        vref = VREF_V * ref_level * (1.0 + 0.01 * LINE_PCT_PER_V * (vdda - SUPPLY_V));
-        iout = IOUT_UA * 1.0e-6 * bank_level * (1.0 + 0.01 * IOUT_PCT_PER_V * (vdda - SUPPLY_V));
+        vref = VREF_V * ref_level * (1.0 + 0.01 * (ref_dc(vdda) + ref_slope_pct));
+        iout = IOUT_UA * 1.0e-6 * bank_level * (1.0 + 0.01 * (iout_dc(vdda) + iout_slope_pct));
         if (!powered)
             isupply = IPD_UA * 1.0e-6;
         else

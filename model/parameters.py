@@ -12,7 +12,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from bank_figures import power_down_currents  # noqa: E402
 from buffer_figures import loop_figures, step_edges  # noqa: E402
 from macro_figures import one_wake, wake_windows  # noqa: E402
-from waveforms import column, final_value, LINE_BAND_V, MeasureError, rising_crossing, settle_time  # noqa: E402
+from supply_figures import step_starts  # noqa: E402
+from waveforms import column, final_value, LINE_BAND_V, MeasureError, output_moves, reference_running  # noqa: E402
+from waveforms import rising_crossing, settle_time  # noqa: E402
 
 OUTPUTS = 8
 FIRST_BAND = 0.1
@@ -20,17 +22,31 @@ SETTLED_BAND = 0.01
 SLEW_LOW = 0.2
 SLEW_HIGH = 0.8
 STILL_WINDOW_S = 0.1e-6
+DC_START_HZ = 100.0
+FIT_BAND_HZ = 1e6
+FIT_POINTS = 10
+FIT_RMS = 0.1
+TAU_GRID_S = np.logspace(-9, -4, 2001)
+SUPPLY_POINTS = ("LOW", "MID", "HIGH")
 
 # model parameter, unit, and the bench that gives it
 NAMES = {
-    "VREF_V": "bank", "REF_DELAY_NS": "bank", "REF_TAU_NS": "bank", "DETECT_DELAY_NS": "bank",
+    "VREF_V": "bank", "REF_DELAY_NS": "bank", "REF_TAU_NS": "bank", "DETECT_DELAY_NS": "wake",
     "IOUT_UA": "bank", "BANK_DELAY_NS": "bank", "BANK_TAU_NS": "bank", "BANK_SUPPLY_UA": "bank",
-    "BUFFER_DELAY_NS": "wake", "SLEW_UP_V_US": "step", "SLEW_DOWN_V_US": "step",
+    "SLEW_UP_V_US": "step", "SLEW_DOWN_V_US": "step",
     "CROSSOVER_MHZ": "loop", "PHASE_MARGIN_DEG": "loop",
     "TRIP_V": "monitor", "RELEASE_V": "monitor", "MONITOR_DELAY_NS": "monitor",
-    "SUPPLY_V": "corner", "LINE_PCT_PER_V": "psrr", "IOUT_PCT_PER_V": "psrr",
-    "IPD_UA": "pd", "IQ_UA": "wake",
+    "SUPPLY_V": "corner", "IPD_UA": "pd", "IQ_UA": "wake",
 }
+for point in SUPPLY_POINTS:
+    NAMES[f"SUPPLY_{point}_V"] = "model_psrr"
+    NAMES[f"REF_SLOPE_{point}_PCT_PER_V_US"] = "model_psrr"
+    NAMES[f"IOUT_SLOPE_{point}_PCT_PER_V_US"] = "model_psrr"
+for point in ("LOW", "HIGH"):
+    for part in ("REF", "BUFFER", "IOUT"):
+        NAMES[f"{part}_{point}_PCT"] = "model_psrr"
+NAMES["REF_SLOPE_TAU_NS"] = "model_psrr"
+NAMES["IOUT_SLOPE_TAU_NS"] = "model_psrr"
 
 
 def logic_threshold(table):
@@ -62,12 +78,10 @@ def bank_parameters(table):
     # overstates the slow tail of the cascoded reference's settling
     ref_delay, ref_tau = first_order(time, vref, start, LINE_BAND_V / final_value(time, vref))
     bank_delay, bank_tau = first_order(time, current, start)
-    detect = rising_crossing(time, column(table, "v(ref_ok)"), logic_threshold(table))
     return {
         "VREF_V": final_value(time, vref),
         "REF_DELAY_NS": ref_delay,
         "REF_TAU_NS": ref_tau,
-        "DETECT_DELAY_NS": (detect - start) * 1e9,
         "IOUT_UA": final_value(time, current) * 1e6,
         "BANK_DELAY_NS": bank_delay,
         "BANK_TAU_NS": bank_tau,
@@ -112,17 +126,29 @@ def buffer_parameters(table):
 def wake_buffer_delay(table, slew_up_v_us):
     """Delay in ns from buf_en to the start of the line's slew, in the first wake of a whole-macro run.
 
-    The buffer's bias has only just started when it is enabled inside a wake, so this delay is
-    longer than in the step bench. The slew's start is its 20% point less the time that the given
-    slew rate takes to reach it.
+    The slew's start is its 20% point less the time that the given slew rate takes to reach it. The
+    figure keeps its sign; the model has no such delay, since it reads below zero at every corner.
     """
     time = column(table, "time")
     start = rising_crossing(time, column(table, "v(xdut.buf_en)"), logic_threshold(table))
     after = time >= start
     vref = final_value(time, column(table, "v(xdut.xanalog.vref)"))
     first = rising_crossing(time[after], column(table, "v(line4)")[after], SLEW_LOW * vref)
-    delay = first - SLEW_LOW * vref / (slew_up_v_us * 1e6) - start
-    return {"BUFFER_DELAY_NS": max(delay, 0.0) * 1e9}
+    return (first - SLEW_LOW * vref / (slew_up_v_us * 1e6) - start) * 1e9
+
+
+def wake_detect_delay(table):
+    """Delay in ns from en to ref_ok in the first wake of a whole-macro run, both at half the logic level.
+
+    It is taken inside the wake, rather than from the bank bench, because the model's ref_ok must
+    land on the same side of a clock edge as the transistors' does.
+    """
+    time = column(table, "time")
+    level = logic_threshold(table)
+    start = rising_crossing(time, column(table, "v(en)"), level)
+    after = time >= start
+    detect = rising_crossing(time[after], column(table, "v(xdut.ref_ok)")[after], level)
+    return {"DETECT_DELAY_NS": (detect - start) * 1e9}
 
 
 def loop_parameters(table):
@@ -151,26 +177,104 @@ def monitor_parameters(log):
     return {"TRIP_V": trip, "RELEASE_V": release, "MONITOR_DELAY_NS": delay}
 
 
-def supply_parameters(table, vref):
-    """Signed change of the line and of the mean output current per volt of VDDA, in %.
+def high_pass_fit(frequency, response, band=FIT_BAND_HZ):
+    """A response to VDDA as a dc term plus a first-order high-pass: dc + gain s / (1 + s tau).
 
-    Both come from the first point of the psrr bench's AC sweep, far below every pole of the bias
-    network. A line that rises with VDDA gives a positive figure, and so does an output that sinks
-    more, since ngspice signs both the small-signal and the settled column current alike.
+    dc is the real part at the first point, which must lie at 100 Hz or below. gain (in s, the move
+    per V/s of supply slope) and tau (in s) are a least-squares fit in relative error up to `band`.
+    Returns (dc, gain, tau).
     """
-    frequency = column(table, "frequency")
-    if frequency[0] > 100.0:
-        raise MeasureError(f"the sweep starts at {frequency[0]:g} Hz, too high for a dc slope")
-    if vref <= 0:
-        raise MeasureError("vref is not positive")
-    changes = []
-    for index in range(OUTPUTS):
-        steady = column(table, f"iout{index}_dc")[0]
-        if steady == 0:
-            raise MeasureError(f"output {index} sinks no current")
-        changes.append(100 * column(table, f"iout{index}_re")[0] / steady)
-    return {"LINE_PCT_PER_V": 100 * column(table, "line_re")[0] / vref,
-            "IOUT_PCT_PER_V": float(np.mean(changes))}
+    if frequency[0] > DC_START_HZ:
+        raise MeasureError(f"the sweep starts at {frequency[0]:g} Hz, too high for a dc term")
+    inside = frequency <= band
+    if np.count_nonzero(inside) < FIT_POINTS:
+        raise MeasureError(f"fewer than {FIT_POINTS} points below {band:g} Hz")
+    response = response[inside]
+    if not np.all(np.abs(response) > 0):
+        raise MeasureError("a response of zero")
+    dc = response[0].real
+    s = 2j * np.pi * frequency[inside]
+    weight = 1 / np.abs(response) ** 2
+
+    shapes = s[None, :] / (1 + s[None, :] * TAU_GRID_S[:, None])
+    gains = (np.sum(weight * (np.conj(shapes) * (response - dc)).real, axis=1)
+             / np.sum(weight * np.abs(shapes) ** 2, axis=1))
+    errors = np.sum(weight * np.abs(response - dc - gains[:, None] * shapes) ** 2, axis=1)
+    best = int(np.argmin(errors))
+    if best in (0, len(TAU_GRID_S) - 1):
+        raise MeasureError("no high-pass time constant between 1 ns and 100 us")
+    if math.sqrt(errors[best] / len(response)) > FIT_RMS:
+        raise MeasureError("the response is not a first-order high-pass")
+    return dc, float(gains[best]), float(TAU_GRID_S[best])
+
+
+def supply_parameters(tables):
+    """Supply terms of vref, of the buffer and of the outputs, from the model psrr bench at three supplies.
+
+    `tables` maps each supply in V to its table. The dc terms are each quantity's change in % from
+    the middle supply to either end. The slope terms are fitted to vref and to the summed outputs,
+    each relative to its own operating point, at every supply; their time constants are averaged.
+    The buffer's own term is the change of the line less that of vref, and it has no slope term:
+    at low frequency the two differ by the buffer's lag alone.
+    """
+    if len(tables) != len(SUPPLY_POINTS):
+        raise MeasureError(f"{len(tables)} supplies where {len(SUPPLY_POINTS)} were expected")
+    supplies = sorted(tables)
+    values, middle = {}, tables[supplies[1]]
+    vref_middle = column(middle, "vref_dc_v")[0]
+    iout_middle = column(middle, "iout_dc")[0]
+    offset_middle = column(middle, "line_dc_v")[0] - vref_middle
+    ref_taus, iout_taus = [], []
+    for point, supply in zip(SUPPLY_POINTS, supplies):
+        table = tables[supply]
+        frequency = column(table, "frequency")
+        vref = column(table, "vref_dc_v")[0]
+        reference_running(np.array([vref]))
+        current = column(table, "iout_dc")[0]
+        if current == 0:
+            raise MeasureError(f"the outputs sink no current at {supply:g} V")
+        _, ref_gain, ref_tau = high_pass_fit(
+            frequency, (column(table, "vref_re") + 1j * column(table, "vref_im")) / vref)
+        _, iout_gain, iout_tau = high_pass_fit(
+            frequency, (column(table, "iout_re") + 1j * column(table, "iout_im")) / current)
+        values[f"SUPPLY_{point}_V"] = supply
+        values[f"REF_SLOPE_{point}_PCT_PER_V_US"] = 100 * ref_gain * 1e6
+        values[f"IOUT_SLOPE_{point}_PCT_PER_V_US"] = 100 * iout_gain * 1e6
+        ref_taus.append(ref_tau)
+        iout_taus.append(iout_tau)
+        if point != "MID":
+            offset = column(table, "line_dc_v")[0] - vref
+            values[f"REF_{point}_PCT"] = 100 * (vref / vref_middle - 1)
+            values[f"BUFFER_{point}_PCT"] = 100 * (offset - offset_middle) / vref_middle
+            values[f"IOUT_{point}_PCT"] = 100 * (current / iout_middle - 1)
+    values["REF_SLOPE_TAU_NS"] = float(np.mean(ref_taus)) * 1e9
+    values["IOUT_SLOPE_TAU_NS"] = float(np.mean(iout_taus)) * 1e9
+    return values
+
+
+def supply_moves(table):
+    """Largest move of the line in mV and of any output in %, over every VDDA step of a supply run.
+
+    Each move is taken against the value held before its step, as the supply bench takes it. The
+    line must be driven, so buf_en must be high from 0.5 us before the first step on.
+    """
+    time = column(table, "time")
+    starts = step_starts(time, column(table, "v(vdda)"))
+    enable = column(table, "v(buf_en)", "v(xdut.buf_en)")
+    if np.min(enable[time >= starts[0] - 0.5e-6]) < 0.5 * float(np.max(enable)):
+        raise MeasureError("buf_en is not high through the supply steps")
+    line_moves, current_moves = [], []
+    for start, stop in zip(starts, starts[1:] + [float(time[-1])]):
+        line, currents = output_moves(table, start, stop)
+        line_moves.append(line)
+        current_moves += currents
+    return {"line_mv": max(line_moves), "iout_pct": max(current_moves)}
+
+
+def relative_error_pct(model, transistors):
+    if transistors <= 0 or model <= 0:
+        raise MeasureError("a figure that is not positive")
+    return 100 * abs(model - transistors) / transistors
 
 
 def power_down_parameters(table):
@@ -188,7 +292,7 @@ def transistor_wake(table):
 def wake_error_pct(model_us, transistor_us):
     if transistor_us <= 0 or model_us <= 0:
         raise MeasureError("a wake time that is not positive")
-    return 100 * abs(model_us - transistor_us) / transistor_us
+    return relative_error_pct(model_us, transistor_us)
 
 
 def defparams(parameters, instance):

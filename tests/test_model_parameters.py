@@ -19,12 +19,11 @@ def rise(time, start, delay, tau, final):
     return final * (1 - np.exp(-elapsed / tau))
 
 
-def bank_table(ref_delay=20e-9, ref_tau=120e-9, bank_delay=70e-9, bank_tau=110e-9, detect=280e-9):
+def bank_table(ref_delay=20e-9, ref_tau=120e-9, bank_delay=70e-9, bank_tau=110e-9):
     time = np.linspace(0, 4e-6, 8001)
     start = 0.2e-6
     table = {"time": time, "v(en)": np.where(time >= start, 1.8, 0.0),
              "v(vref)": rise(time, start, ref_delay, ref_tau, 0.99),
-             "v(ref_ok)": np.where(time >= start + detect, 1.8, 0.0),
              "i(vdda)": -58e-6 * np.ones_like(time)}
     for index in range(8):
         table[f"i(vcol{index})"] = -rise(time, start, bank_delay, bank_tau, 10e-6 + 0.1e-6 * index)
@@ -56,7 +55,6 @@ def test_first_order_rejects_a_dead_trace():
 
 def test_bank_parameters_known_answer():
     figures = parameters.bank_parameters(bank_table())
-    assert figures["DETECT_DELAY_NS"] == pytest.approx(280, abs=1)
     assert figures["REF_TAU_NS"] == pytest.approx(120, rel=0.02)
     assert figures["BANK_TAU_NS"] == pytest.approx(110, rel=0.02)
     assert figures["BANK_DELAY_NS"] == pytest.approx(70, abs=2)
@@ -71,9 +69,9 @@ def test_bank_parameters_keep_reference_and_bank_apart():
     assert figures["BANK_TAU_NS"] == pytest.approx(240, rel=0.03)
 
 
-def test_bank_parameters_need_ref_ok():
+def test_bank_parameters_need_the_outputs():
     table = bank_table()
-    del table["v(ref_ok)"]
+    del table["i(vcol3)"]
     with pytest.raises(MeasureError):
         parameters.bank_parameters(table)
 
@@ -121,16 +119,15 @@ def wake_line_table(delay=250e-9, slew=3e6, enable=1.2e-6):
             "v(xdut.xanalog.vref)": np.full_like(time, 1.0)}
 
 
-@pytest.mark.parametrize("delay", [100e-9, 400e-9])
-def test_wake_buffer_delay_known_answer(delay):
-    figures = parameters.wake_buffer_delay(wake_line_table(delay=delay), 3.0)
-    assert figures["BUFFER_DELAY_NS"] == pytest.approx(delay * 1e9, abs=2)
+@pytest.mark.parametrize("delay", [100e-9, 400e-9, -20e-9])
+def test_wake_buffer_delay_known_answer_and_sign(delay):
+    assert parameters.wake_buffer_delay(wake_line_table(delay=delay), 3.0) == pytest.approx(delay * 1e9, abs=2)
 
 
 def test_wake_buffer_delay_counts_from_buf_en_not_en():
     early = parameters.wake_buffer_delay(wake_line_table(enable=1.0e-6), 3.0)
     late = parameters.wake_buffer_delay(wake_line_table(enable=1.5e-6), 3.0)
-    assert early["BUFFER_DELAY_NS"] == pytest.approx(late["BUFFER_DELAY_NS"], abs=1)
+    assert early == pytest.approx(late, abs=1)
 
 
 def test_wake_buffer_delay_of_a_dead_line_fails():
@@ -140,31 +137,172 @@ def test_wake_buffer_delay_of_a_dead_line_fails():
         parameters.wake_buffer_delay(table, 3.0)
 
 
-def psrr_table(line=0.004, changes=(-1e-8,) * 8, start=10.0):
-    frequency = np.logspace(np.log10(start), 8, 121)
-    table = {"frequency": frequency, "line_re": line / (1 + frequency / 1e5), "line_im": np.zeros_like(frequency)}
-    for index, change in enumerate(changes):
-        table[f"iout{index}_re"] = change / (1 + frequency / 1e5)
-        table[f"iout{index}_im"] = np.zeros_like(frequency)
-        table[f"iout{index}_dc"] = np.full_like(frequency, -10e-6)
+def detect_table(enable=0.5e-6, detect=320e-9):
+    time = np.linspace(0, 3e-6, 30001)
+    return {"time": time, "v(en)": np.where(time >= enable, 1.62, 0.0),
+            "v(xdut.ref_ok)": np.where(time >= enable + detect, 1.62, 0.0)}
+
+
+@pytest.mark.parametrize("detect", [160e-9, 320e-9])
+def test_wake_detect_delay_known_answer(detect):
+    figures = parameters.wake_detect_delay(detect_table(detect=detect))
+    assert figures["DETECT_DELAY_NS"] == pytest.approx(detect * 1e9, abs=0.2)
+
+
+def test_wake_detect_delay_counts_from_en():
+    figures = parameters.wake_detect_delay(detect_table(enable=1.0e-6, detect=300e-9))
+    assert figures["DETECT_DELAY_NS"] == pytest.approx(300, abs=0.2)
+
+
+def test_wake_detect_delay_needs_ref_ok():
+    table = detect_table()
+    table["v(xdut.ref_ok)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError):
+        parameters.wake_detect_delay(table)
+
+
+# supply terms
+
+def high_pass(frequency, dc, gain, tau):
+    s = 2j * np.pi * frequency
+    return dc + gain * s / (1 + s * tau)
+
+
+@pytest.mark.parametrize("dc, gain, tau", [(0.004, 1.4e-8, 170e-9), (0.004, 2.8e-8, 85e-9),
+                                           (-0.002, -0.9e-8, 340e-9)])
+def test_high_pass_fit_known_answer(dc, gain, tau):
+    frequency = np.logspace(1, 8, 141)
+    found = parameters.high_pass_fit(frequency, high_pass(frequency, dc, gain, tau))
+    assert found[0] == pytest.approx(dc, rel=1e-3)
+    assert found[1] == pytest.approx(gain, rel=0.01)
+    assert found[2] == pytest.approx(tau, rel=0.01)
+
+
+def test_high_pass_fit_ignores_poles_above_its_band():
+    frequency = np.logspace(1, 8, 141)
+    response = high_pass(frequency, 0.004, 1.4e-8, 170e-9) / (1 + 2j * np.pi * frequency * 5e-9)
+    _, gain, tau = parameters.high_pass_fit(frequency, response)
+    assert gain == pytest.approx(1.4e-8, rel=0.03)
+    assert tau == pytest.approx(170e-9, rel=0.05)
+
+
+def test_high_pass_fit_needs_a_low_start():
+    frequency = np.logspace(3, 8, 101)
+    with pytest.raises(MeasureError):
+        parameters.high_pass_fit(frequency, high_pass(frequency, 0.004, 1.4e-8, 170e-9))
+
+
+def test_high_pass_fit_rejects_a_flat_response():
+    frequency = np.logspace(1, 8, 141)
+    with pytest.raises(MeasureError):
+        parameters.high_pass_fit(frequency, np.full(frequency.shape, 0.004 + 0j))
+
+
+def test_high_pass_fit_rejects_a_response_of_another_shape():
+    frequency = np.logspace(1, 8, 141)
+    s = 2j * np.pi * frequency
+    resonant = 0.004 + 1e-8 * s / (1 + 0.05 * s / 2e6 + (s / 2e6) ** 2)
+    with pytest.raises(MeasureError):
+        parameters.high_pass_fit(frequency, resonant)
+
+
+def model_psrr_table(vref, line, iout, ref_gain=1.4e-8, iout_gain=0.9e-8, ref_tau=170e-9, iout_tau=85e-9):
+    frequency = np.logspace(1, 8, 141)
+    vref_response = vref * high_pass(frequency, 0.003, ref_gain, ref_tau)
+    iout_response = iout * high_pass(frequency, 0.001, iout_gain, iout_tau)
+    flat = np.ones_like(frequency)
+    return {"frequency": frequency, "vref_re": vref_response.real, "vref_im": vref_response.imag,
+            "line_re": vref_response.real, "line_im": vref_response.imag,
+            "iout_re": iout_response.real, "iout_im": iout_response.imag,
+            "iout_dc": iout * flat, "vref_dc_v": vref * flat, "line_dc_v": line * flat}
+
+
+def three_supplies(order=(1.62, 1.8, 1.98)):
+    rows = {1.62: (1.197, 1.198, -109.0e-6, 2.0e-8), 1.8: (1.200, 1.2015, -110.0e-6, 1.5e-8),
+            1.98: (1.2012, 1.2029, -110.2e-6, 1.4e-8)}
+    return {supply: model_psrr_table(*rows[supply][:3], ref_gain=rows[supply][3]) for supply in order}
+
+
+@pytest.mark.parametrize("order", [(1.62, 1.8, 1.98), (1.98, 1.62, 1.8)])
+def test_supply_parameters_known_answer(order):
+    values = parameters.supply_parameters(three_supplies(order))
+    assert values["SUPPLY_LOW_V"] == 1.62 and values["SUPPLY_MID_V"] == 1.8 and values["SUPPLY_HIGH_V"] == 1.98
+    assert values["REF_LOW_PCT"] == pytest.approx(-0.25, rel=1e-3)
+    assert values["REF_HIGH_PCT"] == pytest.approx(0.1, rel=1e-3)
+    assert values["BUFFER_LOW_PCT"] == pytest.approx(100 * -0.0005 / 1.2, rel=1e-3)
+    assert values["BUFFER_HIGH_PCT"] == pytest.approx(100 * 0.0002 / 1.2, rel=1e-2)
+    assert values["IOUT_LOW_PCT"] == pytest.approx(-100 / 110, rel=1e-3)
+    assert values["IOUT_HIGH_PCT"] == pytest.approx(0.2 / 1.1, rel=1e-3)
+    assert values["REF_SLOPE_LOW_PCT_PER_V_US"] == pytest.approx(2.0, rel=0.01)
+    assert values["REF_SLOPE_MID_PCT_PER_V_US"] == pytest.approx(1.5, rel=0.01)
+    assert values["REF_SLOPE_HIGH_PCT_PER_V_US"] == pytest.approx(1.4, rel=0.01)
+    assert values["IOUT_SLOPE_MID_PCT_PER_V_US"] == pytest.approx(0.9, rel=0.01)
+    assert values["REF_SLOPE_TAU_NS"] == pytest.approx(170, rel=0.01)
+    assert values["IOUT_SLOPE_TAU_NS"] == pytest.approx(85, rel=0.01)
+
+
+def test_supply_parameters_need_three_supplies():
+    tables = three_supplies()
+    del tables[1.8]
+    with pytest.raises(MeasureError):
+        parameters.supply_parameters(tables)
+
+
+def test_supply_parameters_need_a_running_reference():
+    tables = three_supplies()
+    tables[1.62]["vref_dc_v"] = np.zeros_like(tables[1.62]["frequency"])
+    with pytest.raises(MeasureError):
+        parameters.supply_parameters(tables)
+
+
+def supply_run(first_line=8e-3, second_line=6e-3, first_iout=0.4, second_iout=0.3, start=1.98, end=1.62):
+    time = np.arange(0, 12.1e-6, 2e-9)
+    vdda = np.interp(time, [0, 4e-6, 5e-6, 8e-6, 9e-6, 12.1e-6], [start, start, end, end, start, start])
+
+    def bumps(first, second):
+        shape = np.zeros_like(time)
+        for at, size in ((4e-6, first), (8e-6, second)):
+            after = time >= at
+            shape[after] += size * np.exp(-((time[after] - at - 1e-6) / 0.3e-6) ** 2)
+        return shape
+
+    table = {"time": time, "v(vdda)": vdda, "v(buf_en)": np.where(time >= 1.5e-6, 1.8, 0.0),
+             "v(line4)": 1.2 - bumps(first_line, second_line)}
+    current = 10e-6 * (1 - 0.01 * bumps(first_iout, second_iout))
+    for index in range(8):
+        table[f"i(vcol{index})"] = -current * (1 + 0.01 * index)
     return table
 
 
-def test_supply_parameters_known_answer_and_sign():
-    figures = parameters.supply_parameters(psrr_table(line=-0.004, changes=(-2e-8,) * 4 + (-4e-8,) * 4), 0.8)
-    assert figures["LINE_PCT_PER_V"] == pytest.approx(-0.5, rel=1e-3)
-    assert figures["IOUT_PCT_PER_V"] == pytest.approx(0.3, rel=1e-3)
+@pytest.mark.parametrize("first, second", [(8e-3, 6e-3), (6e-3, 8e-3)])
+def test_supply_moves_take_the_larger_step(first, second):
+    moves = parameters.supply_moves(supply_run(first_line=first, second_line=second))
+    assert moves["line_mv"] == pytest.approx(8.0, rel=1e-3)
 
 
-def test_supply_parameters_output_that_sinks_less():
-    figures = parameters.supply_parameters(psrr_table(changes=(3e-8,) * 8), 1.0)
-    assert figures["IOUT_PCT_PER_V"] == pytest.approx(-0.3, rel=1e-3)
-    assert figures["LINE_PCT_PER_V"] == pytest.approx(0.4, rel=1e-3)
+@pytest.mark.parametrize("first, second", [(0.4, 0.3), (0.3, 0.4)])
+def test_supply_moves_of_the_outputs(first, second):
+    moves = parameters.supply_moves(supply_run(first_iout=first, second_iout=second))
+    assert moves["iout_pct"] == pytest.approx(0.4, rel=1e-3)
 
 
-def test_supply_parameters_need_a_low_start():
+def test_supply_moves_step_up_from_the_low_end():
+    moves = parameters.supply_moves(supply_run(start=1.62, end=1.98))
+    assert moves["line_mv"] == pytest.approx(8.0, rel=1e-3)
+
+
+def test_supply_moves_need_the_buffer_enabled():
+    table = supply_run()
+    table["v(buf_en)"] = np.where(table["time"] >= 4.5e-6, 1.8, 0.0)
     with pytest.raises(MeasureError):
-        parameters.supply_parameters(psrr_table(start=1e3), 1.0)
+        parameters.supply_moves(table)
+
+
+def test_supply_moves_need_a_step():
+    table = supply_run()
+    table["v(vdda)"] = np.full_like(table["time"], 1.8)
+    with pytest.raises(MeasureError):
+        parameters.supply_moves(table)
 
 
 # monitor log and power-down
@@ -206,6 +344,16 @@ def test_wake_error_is_relative_to_the_transistors():
 def test_wake_error_rejects_a_missing_wake():
     with pytest.raises(MeasureError):
         parameters.wake_error_pct(1.5, 0.0)
+
+
+@pytest.mark.parametrize("model, transistors, error", [(7.0, 8.0, 12.5), (8.0, 7.0, 14.2857), (16.0, 8.0, 100.0)])
+def test_relative_error_known_answers(model, transistors, error):
+    assert parameters.relative_error_pct(model, transistors) == pytest.approx(error, rel=1e-4)
+
+
+def test_relative_error_rejects_a_missing_move():
+    with pytest.raises(MeasureError):
+        parameters.relative_error_pct(7.0, 0.0)
 
 
 def test_defparams_need_every_parameter():
