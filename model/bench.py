@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Block benches at one corner, the model's parameters from them, and the model's wake against the transistors'."""
+"""Block benches at one corner, the model's parameters from them, and the model's wake and 1 us supply step against the transistors'."""
 
 import os
 import re
