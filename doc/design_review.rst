@@ -55,7 +55,7 @@ test that belongs to a later stage of the plan.
        in power-down.
      - serious
      - The sequencer drives ``stup_rel``, low in reset, and the switches form
-       arm = en and not pd and not stup_rel on VDDA.
+       arm = en and not pd and not stup_rel on VDDA (later also armed while ``det`` is low, R43).
      - ``benches/pd.sp`` holds the routed sequencer's cells in reset with ``pd`` high and ``en``
        low and then high. Row ``ipd``.
    * - R5
@@ -75,9 +75,10 @@ test that belongs to a later stage of the plan.
      - serious
      - ``arm`` holds on VDDA until the sequencer releases it after a synchronised ``ref_ok``, and a
        falling ``ref_ok`` drops ``ready`` and re-arms.
-     - ``benches/startup.sp``, row ``startup``: VDDA ramps of 1 us and 20 us with ``en`` high,
-       ``en`` with VDDA up, re-enable 50 ns after a drop; ``make startup-slow`` runs the same
-       bench with a 100 us ramp outside CI. ``benches/modes.sp`` dips VDDA after
+     - ``benches/startup.sp`` in four parts, rows ``startup`` and ``startup_parts``: VDDA ramps of
+       1 us and 20 us with ``en`` high, ``en`` with VDDA up, re-enable 50 ns after a drop, and a
+       power-up whose clock starts late; ``make startup-slow`` runs the slow ramp over 100 us
+       outside CI. ``benches/modes.sp`` dips VDDA after
        ``ready`` (R14).
    * - R8
      - An ``en`` low pulse of 50 ns between clock edges is never sampled, while the clamps collapse

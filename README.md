@@ -33,7 +33,7 @@ devices' gm well above the pair's, which damps the loop through Cc without degen
 | Reference | `xschem/menbias_ref.sch` | beta multiplier on res_high_po (K = 8, core near weak inversion) with both mirrors cascoded from its own low-voltage biases (`pcas` for the PMOS side), one NMOS cascode shared by the eight M2, injector armed by `arm`, a detector of the core's own current with hysteresis, a VDDA level monitor (a comparator of a VDDA-referred diode against a vref tap) with hysteresis, `det` high when both are good, and a line branch of its own (cascoded NMOS copy of ncore into a PMOS diode, PMOS output device and cascode near weak inversion) into a res_high_po giving vref |
 | Mirror bank | `xschem/menbias_mirror.sch` | low-voltage cascoded NMOS mirror, 1:1 into eight outputs, each output device its own instance, fed by PMOS copies of pbias cascoded from `pcas` |
 | Buffer | `xschem/menbias_buffer.sch` | self-cascode pair on one tail with midpoint sinks, pfet_01v8_lvt load and output device, Cc from vout to the non-inverting midpoint, snubber on vout, standard-Vth switches off in power-down; the bias branches start with `on` (through `on_b`) while the line is clamped, and `buf_en` releases the pair and the output stage |
-| Power-down switches | `xschem/menbias_pdsw.sch` | cross-coupled level shifters between VDDD and VDDA, clamps, `arm` = en and not pd and not stup_rel |
+| Power-down switches | `xschem/menbias_pdsw.sch` | cross-coupled level shifters between VDDD and VDDA, clamps, `arm` = en and not pd and (not stup_rel or not det), so the injector is armed whenever the reference is not good |
 | Analog top | `spice/menbias.spice` | `menbias_analog` with the wire estimates between blocks, and `menbias` with the sequencer |
 | Sequencer | `rtl/menbias_seq.sv` | synchronisers, clock gate on `pd`, `stup_rel` and `buf_en` once `ref_ok` has held for three samples, `ready` after `count` cycles (at least 9) and low at once with `ref_ok`; `ref_ok` low resets its synchroniser and the ready flop at once, so the sequence reruns |
 | Sequencer flow | `flow/` | the stock OpenROAD flow on sky130hd at the slow and fast corners with a 5% derate, the clock gate alone at the `clk` pin, pin metal carried to the die edge and checked with the kit's pin-label deck, run by `flow/run.sh` |
@@ -94,7 +94,9 @@ configuration in `signoff/` and then the unit tests of the project's own measure
 `signoff sim signoff/menbias.toml BENCH --corner CORNER` runs one bench at one corner while
 designing. `make layout` draws the buffer, `make opinfo` prints the buffer's operating point from
 its schematic, `make flow` runs the sequencer's flow into `build/flow`, `make startup-slow` runs
-the start-up bench with a 100 us VDDA ramp, `make crossings` the shortest benches at the crossings
-and `make datasheet` the runs behind the datasheet's plots, all outside CI. The datasheet is
+the start-up bench's slow ramp over 100 us, `make crossings` the shortest benches at the crossings
+and `make datasheet RUN=... COMMIT=...` the sweeps that CI does not run and then the datasheet,
+the README's results and the plots from a finished `signoff run` of both configurations, all
+outside CI. The datasheet is
 `doc/datasheet.md`. The design review of the plan is in `doc/design_review.rst`, and the design
 failures met so far, with cause and fix, are in `doc/failures.rst`.
