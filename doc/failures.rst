@@ -338,3 +338,49 @@ Monitor pull-up that drew 4.4 uA in power-down
 The monitor was first held bad by a pfet that pulled the first-stage output up while the core
 was off. In power-down it found a path back through the pair and the lvt mirror, and the pd bench
 read 4.77 uA at ff_hot. The second stage's output is now pulled down instead (0.042 uA, pd bench).
+
+Injector held off by a flop's power-up state
+--------------------------------------------
+
+``arm`` followed ``stup_rel`` alone, so a sequencer whose ``released`` flop powered up set held the
+injector off until the first clock edge, and with the clock held the cascoded core stayed at zero
+current. ``arm`` now also follows ``det`` low (two devices in menbias_pdsw). The start-up bench's
+third part forces ``released`` set at time zero and holds the clock for 3 us after the ramp, and
+``ref_ok`` rises 1.9 to 2.1 us before the first clock edge at tt, ss_cold and ff_hot.
+
+A start-up bench past the time-out
+----------------------------------
+
+The start-up bench ran 40.5 us with the sequencer clocked, at 30 to 45 s of ngspice per
+microsecond on a loaded machine, and did not finish within 30 minutes at ff_hot. It now runs in four
+parts of its own (row ``startup`` takes the default part, ``startup_parts`` the rest), holds the
+clock where the sequencer has nothing to sample, and solves with KLU, which read the same waveforms
+to a few nV and ran a third faster. Each part took at most 250 s at ff_hot on a machine with a load
+of 6 to 9.
+
+The flow under make -j
+----------------------
+
+``make -j2 netlists seq layout`` stopped in the flow with "No rule to make target
+...2_1_floorplan.sdc", because make's jobserver reached the flow's own make through
+``flow/run.sh``. The script now unsets the make variables before it calls the flow.
+
+Model supply terms fitted at one supply
+---------------------------------------
+
+The model's supply sensitivity, fitted by AC at the corner's own supply alone, read the 1 us step
+at ff_hot as 6.3 mV against 8.4 mV on transistors, because at the 1.62 V end of the step the
+headroom gives five times the dc slope and 1.45 times the slope gain of 1.98 V. A straight line
+between the two ends over-read it by 8 %. The model bench now fits AC at 1.62, 1.8 and 1.98 V and
+interpolates between them. The fit also moved from the psrr bench, which has no switches and no
+pbias wire estimate, to a deck of the analog macro with ``en``, ``stup_rel`` and ``buf_en`` held
+high (``benches/model_psrr.sp``).
+
+Model detector delay on the step grid
+-------------------------------------
+
+The model took its detector delay from the bank bench, 15 to 22 ns shorter than inside a wake, and
+rounded ``ref_ok`` to its 1 ns step. At ss_cold that put ``ref_ok`` at 820.0 ns, ahead of a clock
+edge at 820.5 ns that the transistors miss, so the model's wake ran one clock period early. The
+delay is now measured in the transistor wake and applied exactly. The buffer delay, which was
+negative at every corner and clipped to 0, was dropped.
