@@ -94,6 +94,23 @@ def wake_figures(table):
     return [one_wake(table, enable_time, end) for enable_time, end in wake_windows(table)]
 
 
+def vref_short_mv(table):
+    """Distance of vref from its final value at the first rise of buf_en, worst over the wakes, in mV."""
+    time = column(table, "time")
+    logic_high = float(np.max(column(table, "v(en)")))
+    vref = column(table, "v(xdut.xanalog.vref)")
+    release = column(table, "v(xdut.buf_en)")
+    shorts = []
+    for enable_time, end in wake_windows(table):
+        inside = (time >= enable_time) & (time <= end)
+        rises = crossings(time[inside], release[inside], 0.5 * logic_high)[0]
+        if not rises:
+            raise MeasureError(f"buf_en never rises in the wake at {enable_time * 1e6:.3f} us")
+        final = final_value(time[inside], vref[inside])
+        shorts.append(abs(final - float(np.interp(rises[0], time, vref))) * 1e3)
+    return max(shorts)
+
+
 def marked_windows(table, name):
     """Intervals in which a bench's marker source is high."""
     time = column(table, "time")

@@ -6,7 +6,8 @@ import sys
 
 from bank_figures import bank_figures, column_ramp, compliance_figures, power_down_currents
 from buffer_figures import (follow_error_mv, line_loop_figures, loop_figures, overshoot_pct, step_settle_times)
-from macro_figures import mode_figures, sag_figures, startup_times, wake_figures
+from macro_figures import mode_figures, sag_figures, startup_times, vref_short_mv, wake_figures
+from monitor_figures import floor_figures
 from psrr_figures import psrr_lines
 from supply_figures import supply_figures
 from waveforms import MeasureError, column, read_table, reference_running
@@ -17,7 +18,11 @@ def bench_lines(bench, folder):
         return read_table(os.path.join(folder, name))
 
     if bench == "wake":
-        return [item for figures in wake_figures(table("wake.dat")) for item in figures.items()]
+        wakes = table("wake.dat")
+        return ([item for figures in wake_figures(wakes) for item in figures.items()]
+                + [("vref_short_mv", vref_short_mv(wakes))])
+    if bench == "floor":
+        return floor_figures(table("floor.dat"))
     if bench == "count":
         return [(name, figures[name]) for figures in wake_figures(table("count.dat"))
                 for name in ("ready_margin_us", "en_to_ready_us", "wake_us")]

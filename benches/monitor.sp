@@ -1,11 +1,13 @@
 monitor: VDDA supply monitor, trip and release on a slow ramp, then its response to a step 20 mV below the trip
-.param vdd=1.8 vddd=1.8 vlow=1.2 vstep=1.5 edge=10n
+.param vdd=1.8 vddd=1.8 vtop={max(vdd, 1.7)} vlow=1.4 vstep=1.5 edge=10n tramp=8u tstep=70u
 .include spice/loads.spice
 
-* first run: VDDA holds at vdd, falls to vlow in 60 us and comes back in 60 us, under 12 mV/us
-* second run: VDDA steps to vstep, 20 mV below the trip of the first run, with 10 ns edges
-vramp ramp 0 pwl(0 {vdd} 5u {vdd} 65u {vlow} 70u {vlow} 130u {vdd} 140u {vdd})
-vstep vdda ramp pwl(0 0 145u 0 {145u + edge} {vstep - vdd} 148u {vstep - vdd} {148u + edge} 0)
+* first run: VDDA wakes at the corner's supply or 1.7 V, whichever is higher, falls to vlow in 30 us
+* and comes back in 30 us
+* second run: no ramp; VDDA wakes at vtop and steps at 8 us to vstep, 20 mV below the trip of the
+* first run, with a 10 ns edge
+vramp ramp 0 pwl(0 {vtop} {tramp} {vtop} {tramp + 30u} {vlow} {tramp + 60u} {vtop})
+vstep vdda ramp pwl(0 0 {tstep} 0 {tstep + edge} {vstep - vtop})
 vddd vddd 0 {vddd}
 
 * en high throughout, start-up never released
@@ -38,16 +40,18 @@ vcol col 0 1.0
 
 .control
 save v(vdda) v(det)
-tran 10n 140u 0 20n
-meas tran trip_v find v(vdda) when v(det)=0.7 fall=1
-meas tran release_v find v(vdda) when v(det)=0.7 rise=1 from=5u
+tran 20n 68u 0 50n
+meas tran trip_v find v(vdda) when v(det)=0.7 fall=1 from=8u
+meas tran release_v find v(vdda) when v(det)=0.7 rise=1 from=38u
 let step_level = trip_v - 0.02
 alterparam vstep = $&step_level
+alterparam tramp = 100u
+alterparam tstep = 8u
 set trip_level = $&trip_v
 reset
-tran 0.1n 150u 144u 1n
-meas tran trip_time_s when v(vdda)=$trip_level fall=1 from=144u
-meas tran det_fall_s when v(det)=0.7 fall=1 from=144u
+tran 0.2n 8.5u 0 0.5n
+meas tran trip_time_s when v(vdda)=$trip_level fall=1 from=7.9u
+meas tran det_fall_s when v(det)=0.7 fall=1 from=7.9u
 let response_ns = 1e9*(det_fall_s - trip_time_s)
 echo "response_ns = $&response_ns"
 .endc

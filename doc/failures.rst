@@ -338,3 +338,19 @@ Monitor pull-up that drew 4.4 uA in power-down
 The monitor was first held bad by a pfet that pulled the first-stage output up while the core
 was off. In power-down it found a path back through the pair and the lvt mirror, and the pd bench
 read 4.77 uA at ff_hot. The second stage's output is now pulled down instead (0.042 uA, pd bench).
+
+A bandgap monitor without headroom
+----------------------------------
+
+The level monitor's trip rests on vref, directly or through a tap, and vref spreads 19 to 21 mV
+sigma under mismatch, so no trip that follows vref can keep its release at the mean plus 4.5
+sigma under 1.60 V while it stays above the 1.557 V floor of the hot corners. A divided VDDA was
+compared with a bandgap level instead (three lvt sources with 100 kohm of degeneration, 1 and 24
+substrate PNPs, an nfet amplifier pair of 32/5 um). With R2 set so that the trip held 1.595 V at
+tt and 1.565 V at ff_hot, the trip fell 29 mV from tt to ff_hot, and a flat trip needs vbg near
+1.37 V. That leaves some 0.2 V between VDDA and vbg at the trip, less than the degeneration and
+the source's saturation need: the trip dropped to 1.517 V at tt, and at ss_cold the release fell
+below the trip (monitor bench). The capacitive divider that speeds vdiv was also first drawn the
+wrong way round (the small capacitor to VDDA), which made the response 300 to 440 ns. The
+bandgap level must sit well below the trip, for example a sub-1 V level from resistors across
+the PNPs, so the monitor was left as it was.
