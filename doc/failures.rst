@@ -345,12 +345,24 @@ A bandgap monitor without headroom
 The level monitor's trip rests on vref, directly or through a tap, and vref spreads 19 to 21 mV
 sigma under mismatch, so no trip that follows vref can keep its release at the mean plus 4.5
 sigma under 1.60 V while it stays above the 1.557 V floor of the hot corners. A divided VDDA was
-compared with a bandgap level instead (three lvt sources with 100 kohm of degeneration, 1 and 24
-substrate PNPs, an nfet amplifier pair of 32/5 um). With R2 set so that the trip held 1.595 V at
-tt and 1.565 V at ff_hot, the trip fell 29 mV from tt to ff_hot, and a flat trip needs vbg near
-1.37 V. That leaves some 0.2 V between VDDA and vbg at the trip, less than the degeneration and
-the source's saturation need: the trip dropped to 1.517 V at tt, and at ss_cold the release fell
-below the trip (monitor bench). The capacitive divider that speeds vdiv was also first drawn the
-wrong way round (the small capacitor to VDDA), which made the response 300 to 440 ns. The
-bandgap level must sit well below the trip, for example a sub-1 V level from resistors across
-the PNPs, so the monitor was left as it was.
+compared with a bandgap level instead (lvt sources with source resistors, 1 and 24 substrate
+PNPs, an nfet amplifier pair). Taken at the zero-TC point, vbg sat near 1.37 V, some 0.2 V under
+VDDA at the trip, which left the vbg source in triode: the trip fell to 1.517 V at tt, and at
+ss_cold the release came out below the trip (monitor bench). The level was then taken as 0.7 of a
+bandgap voltage (0.7 of Vbe through a divider plus a PTAT drop, vbg near 0.82 V), which held the
+trip within 1.548 to 1.575 V over the corners and crossings and the floor margin positive
+everywhere (floor bench), with a release sigma of 7.7 mV at ss_cold_rlow (30 samples).
+
+Three faults were met on the way. The capacitive divider that speeds vdiv was first drawn the
+wrong way round, which made the response 300 to 440 ns. An lvt second-stage pfet leaked 1 uA at
+ff_hot with its gate 0.15 V below VDDA and moved that trip by 40 mV; the second stage now matches
+the mirror load. The 1.5 V swing of supply_ok on the drain of a 4/4 um ncore copy moved ncore and
+the outputs by 1 % at the trip, so the floor bench read the floor at the trip itself; the ncore
+copies of the monitor are now short.
+
+The design is not carried into the reference. A VDDA step still pulls vbg down some 8 mV for
+0.4 us, so the response at 20 mV overdrive is 92 to 362 ns against 20 ns, and the bandgap takes
+1.5 to 2.5 us to settle at a wake (its amplifier slews bgp from VDDA over some 2 pF, and vbg and
+the vref-check level overshoot on the way), so ready never rose in the wake bench at tt. A
+settled bandgap level at power-up, a faster amplifier within the current budget (quiescent current
+169.5 uA at tt with it) and a release sigma under 3.5 mV at ff_hot remain to be found.

@@ -226,7 +226,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 2000 900 0 0 {name=R2b L=36.2 model=res_hi
 C {lab_pin.sym} 2000 870 0 1 {name=l136 lab=tap}
 C {lab_pin.sym} 2000 930 0 1 {name=l137 lab=VSS}
 C {lab_pin.sym} 1980 900 0 0 {name=l138 lab=VSS}
-T {lower part of the vref resistor} 2060 860 0 0 0.2 0.2 {}
+T {tap at 0.385 of vref, whose rise with temperature offsets the fall of the monitor threshold} 2060 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 400 0 0 {name=Mrp L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 430 0 1 {name=l139 lab=plcas}
 C {lab_pin.sym} 2780 400 0 0 {name=l140 lab=on}
@@ -360,363 +360,103 @@ C {lab_pin.sym} 2580 1300 0 0 {name=l218 lab=core_okb}
 C {lab_pin.sym} 2620 1330 0 1 {name=l219 lab=VSS}
 C {lab_pin.sym} 2620 1300 0 1 {name=l220 lab=VSS}
 T {off while the core holds} 2660 1260 0 0 0.2 0.2 {}
-T {vdda monitor: divided vdda against a bandgap level} 0 3200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 3300 0 0 {name=Rs1 L=320 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 3270 0 1 {name=l400 lab=VDDA}
-C {lab_pin.sym} 0 3330 0 1 {name=l401 lab=sb1}
-C {lab_pin.sym} -20 3300 0 0 {name=l402 lab=VSS}
-T {360 kohm} 60 3260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 3300 0 0 {name=Cs1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 100 3270 0 1 {name=l403 lab=VDDA}
-C {lab_pin.sym} 100 3330 0 1 {name=l404 lab=sb1}
-T {bypass, so that the source follows a fast vdda step with bgp} 160 3260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3500 0 0 {name=Mb1 L=8 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 3530 0 1 {name=l405 lab=e1}
-C {lab_pin.sym} -20 3500 0 0 {name=l406 lab=bgp}
-C {lab_pin.sym} 20 3470 0 1 {name=l407 lab=sb1}
-C {lab_pin.sym} 20 3500 0 1 {name=l408 lab=VDDA}
-T {bandgap sources, lvt so that bgp stays above the amplifier's tail;
-the source resistors take 0.25 V, which divides their mismatch by seven} 60 3460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 3300 0 0 {name=Rs2 L=320 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 400 3270 0 1 {name=l409 lab=VDDA}
-C {lab_pin.sym} 400 3330 0 1 {name=l410 lab=sb2}
-C {lab_pin.sym} 380 3300 0 0 {name=l411 lab=VSS}
-T {matches XRs1} 460 3260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 3300 0 0 {name=Cs2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 500 3270 0 1 {name=l412 lab=VDDA}
-C {lab_pin.sym} 500 3330 0 1 {name=l413 lab=sb2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 3500 0 0 {name=Mb2 L=8 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 3530 0 1 {name=l414 lab=n2}
-C {lab_pin.sym} 380 3500 0 0 {name=l415 lab=bgp}
-C {lab_pin.sym} 420 3470 0 1 {name=l416 lab=sb2}
-C {lab_pin.sym} 420 3500 0 1 {name=l417 lab=VDDA}
-T {matches XMb1} 460 3460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 3300 0 0 {name=Rs3 L=320 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 800 3270 0 1 {name=l418 lab=VDDA}
-C {lab_pin.sym} 800 3330 0 1 {name=l419 lab=sb3}
-C {lab_pin.sym} 780 3300 0 0 {name=l420 lab=VSS}
-T {matches XRs1} 860 3260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 3300 0 0 {name=Cs3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 900 3270 0 1 {name=l421 lab=VDDA}
-C {lab_pin.sym} 900 3330 0 1 {name=l422 lab=sb3}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 3500 0 0 {name=Mb3 L=8 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 3530 0 1 {name=l423 lab=vbg}
-C {lab_pin.sym} 780 3500 0 0 {name=l424 lab=bgp}
-C {lab_pin.sym} 820 3470 0 1 {name=l425 lab=sb3}
-C {lab_pin.sym} 820 3500 0 1 {name=l426 lab=VDDA}
-T {matches XMb1} 860 3460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 3300 0 0 {name=Rs4 L=320 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 3270 0 1 {name=l427 lab=VDDA}
-C {lab_pin.sym} 1200 3330 0 1 {name=l428 lab=sb4}
-C {lab_pin.sym} 1180 3300 0 0 {name=l429 lab=VSS}
-T {matches XRs1} 1260 3260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 3300 0 0 {name=Cs4 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1300 3270 0 1 {name=l430 lab=VDDA}
-C {lab_pin.sym} 1300 3330 0 1 {name=l431 lab=sb4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 3500 0 0 {name=Mb4 L=8 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 3530 0 1 {name=l432 lab=vq}
-C {lab_pin.sym} 1180 3500 0 0 {name=l433 lab=bgp}
-C {lab_pin.sym} 1220 3470 0 1 {name=l434 lab=sb4}
-C {lab_pin.sym} 1220 3500 0 1 {name=l435 lab=VDDA}
-T {matches XMb1} 1260 3460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1600 3300 0 0 {name=Rs5 L=320 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 3270 0 1 {name=l436 lab=VDDA}
-C {lab_pin.sym} 1600 3330 0 1 {name=l437 lab=sb5}
-C {lab_pin.sym} 1580 3300 0 0 {name=l438 lab=VSS}
-T {matches XRs1} 1660 3260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 3300 0 0 {name=Cs5 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1700 3270 0 1 {name=l439 lab=VDDA}
-C {lab_pin.sym} 1700 3330 0 1 {name=l440 lab=sb5}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 3500 0 0 {name=Mb5 L=8 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1620 3530 0 1 {name=l441 lab=e3}
-C {lab_pin.sym} 1580 3500 0 0 {name=l442 lab=bgp}
-C {lab_pin.sym} 1620 3470 0 1 {name=l443 lab=sb5}
-C {lab_pin.sym} 1620 3500 0 1 {name=l444 lab=VDDA}
-T {matches XMb1} 1660 3460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pnp_05v5.sym} 0 3700 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 20 3670 0 1 {name=l445 lab=e1}
-C {lab_pin.sym} -20 3700 0 0 {name=l446 lab=VSS}
-C {lab_pin.sym} 20 3730 0 1 {name=l447 lab=VSS}
-T {unit} 60 3660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 400 3700 0 0 {name=Rb1 L=506 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 400 3670 0 1 {name=l448 lab=n2}
-C {lab_pin.sym} 400 3730 0 1 {name=l449 lab=e2}
-C {lab_pin.sym} 380 3700 0 0 {name=l450 lab=VSS}
-T {R1: 82 mV of dVbe sets 0.7 uA at 27 C} 460 3660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pnp_05v5.sym} 400 3900 0 0 {name=Q2 model=pnp_05v5_W3p40L3p40 m=24 spiceprefix=X}
-C {lab_pin.sym} 420 3870 0 1 {name=l451 lab=e2}
-C {lab_pin.sym} 380 3900 0 0 {name=l452 lab=VSS}
-C {lab_pin.sym} 420 3930 0 1 {name=l453 lab=VSS}
-T {24 units, so dVbe is 82 mV at 27 C} 460 3860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 800 3900 0 0 {name=Rx1 L=268 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 800 3870 0 1 {name=l454 lab=vbg}
-C {lab_pin.sym} 800 3930 0 1 {name=l455 lab=rxn1}
-C {lab_pin.sym} 780 3900 0 0 {name=l456 lab=VSS}
-T {Rx in five parts, of the kind of R1 so that
-I Rx is a fixed multiple of dVbe} 860 3860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1000 3900 0 0 {name=Rx2 L=268 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 1000 3870 0 1 {name=l457 lab=rxn1}
-C {lab_pin.sym} 1000 3930 0 1 {name=l458 lab=rxn2}
-C {lab_pin.sym} 980 3900 0 0 {name=l459 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1200 3900 0 0 {name=Rx3 L=268 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 3870 0 1 {name=l460 lab=rxn2}
-C {lab_pin.sym} 1200 3930 0 1 {name=l461 lab=rxn3}
-C {lab_pin.sym} 1180 3900 0 0 {name=l462 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1400 3900 0 0 {name=Rx4 L=268 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 1400 3870 0 1 {name=l463 lab=rxn3}
-C {lab_pin.sym} 1400 3930 0 1 {name=l464 lab=rxn4}
-C {lab_pin.sym} 1380 3900 0 0 {name=l465 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1600 3900 0 0 {name=Rx5 L=268 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 3870 0 1 {name=l466 lab=rxn4}
-C {lab_pin.sym} 1600 3930 0 1 {name=l467 lab=tv}
-C {lab_pin.sym} 1580 3900 0 0 {name=l468 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 1600 3700 0 0 {name=Q3 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 1620 3670 0 1 {name=l469 lab=e3}
-C {lab_pin.sym} 1580 3700 0 0 {name=l470 lab=VSS}
-C {lab_pin.sym} 1620 3730 0 1 {name=l471 lab=VSS}
-T {unit} 1660 3660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1800 3900 0 0 {name=Ra L=269 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1800 3870 0 1 {name=l472 lab=e3}
-C {lab_pin.sym} 1800 3930 0 1 {name=l473 lab=tv}
-C {lab_pin.sym} 1780 3900 0 0 {name=l474 lab=VSS}
-T {Ra and Rb take 0.7 of Vbe, so that vbg is 0.7 of a bandgap
-voltage, 0.85 V, and the sources keep 0.7 V at the trip} 1860 3860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2000 3900 0 0 {name=Rb L=628 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 3870 0 1 {name=l475 lab=tv}
-C {lab_pin.sym} 2000 3930 0 1 {name=l476 lab=VSS}
-C {lab_pin.sym} 1980 3900 0 0 {name=l477 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 4100 0 0 {name=Rq1 L=511.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 4070 0 1 {name=l478 lab=vq}
-C {lab_pin.sym} 1200 4130 0 1 {name=l479 lab=rqn}
-C {lab_pin.sym} 1180 4100 0 0 {name=l480 lab=VSS}
-T {vq = 0.8 V at 27 C, proportional to
-absolute temperature like vref} 1260 4060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1400 4100 0 0 {name=Rq2 L=511.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1400 4070 0 1 {name=l481 lab=rqn}
-C {lab_pin.sym} 1400 4130 0 1 {name=l482 lab=VSS}
-C {lab_pin.sym} 1380 4100 0 0 {name=l483 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 3500 0 0 {name=Ma1 L=5 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 3470 0 1 {name=l484 lab=ba}
-C {lab_pin.sym} 2780 3500 0 0 {name=l485 lab=n2}
-C {lab_pin.sym} 2820 3530 0 1 {name=l486 lab=bt}
-C {lab_pin.sym} 2820 3500 0 1 {name=l487 lab=VSS}
-T {amplifier pair, large for 0.27 mV of offset} 2860 3460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 3500 0 0 {name=Ma2 L=5 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3220 3470 0 1 {name=l488 lab=bgp}
-C {lab_pin.sym} 3180 3500 0 0 {name=l489 lab=e1}
-C {lab_pin.sym} 3220 3530 0 1 {name=l490 lab=bt}
-C {lab_pin.sym} 3220 3500 0 1 {name=l491 lab=VSS}
-T {matches XMa1} 3260 3460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 3300 0 0 {name=Ma3 L=16 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 3330 0 1 {name=l492 lab=ba}
-C {lab_pin.sym} 2780 3300 0 0 {name=l493 lab=ba}
-C {lab_pin.sym} 2820 3270 0 1 {name=l494 lab=VDDA}
-C {lab_pin.sym} 2820 3300 0 1 {name=l495 lab=VDDA}
-T {long load, low gm against the pair} 2860 3260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 3300 0 0 {name=Ma4 L=16 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3220 3330 0 1 {name=l496 lab=bgp}
-C {lab_pin.sym} 3180 3300 0 0 {name=l497 lab=ba}
-C {lab_pin.sym} 3220 3270 0 1 {name=l498 lab=VDDA}
-C {lab_pin.sym} 3220 3300 0 1 {name=l499 lab=VDDA}
-T {matches XMa3} 3260 3260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 3700 0 0 {name=Mat L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 3670 0 1 {name=l500 lab=bt}
-C {lab_pin.sym} 2780 3700 0 0 {name=l501 lab=ncore}
-C {lab_pin.sym} 2820 3730 0 1 {name=l502 lab=VSS}
-C {lab_pin.sym} 2820 3700 0 1 {name=l503 lab=VSS}
-T {tail, 0.1 of XM1, 1 uA} 2860 3660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3800 3300 0 0 {name=Ms2 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3820 3330 0 1 {name=l504 lab=su}
-C {lab_pin.sym} 3780 3300 0 0 {name=l505 lab=pbias}
-C {lab_pin.sym} 3820 3270 0 1 {name=l506 lab=VDDA}
-C {lab_pin.sym} 3820 3300 0 1 {name=l507 lab=VDDA}
-T {0.1 uA pull-up from the core} 3860 3260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3800 3500 0 0 {name=Ms3 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3820 3470 0 1 {name=l508 lab=su}
-C {lab_pin.sym} 3780 3500 0 0 {name=l509 lab=vbg}
-C {lab_pin.sym} 3820 3530 0 1 {name=l510 lab=VSS}
-C {lab_pin.sym} 3820 3500 0 1 {name=l511 lab=VSS}
-T {start-up ends once vbg passes a threshold} 3860 3460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 3500 0 0 {name=Ms4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4220 3470 0 1 {name=l512 lab=su}
-C {lab_pin.sym} 4180 3500 0 0 {name=l513 lab=off}
-C {lab_pin.sym} 4220 3530 0 1 {name=l514 lab=VSS}
-C {lab_pin.sym} 4220 3500 0 1 {name=l515 lab=VSS}
-T {no start-up in power-down} 4260 3460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3800 3700 0 0 {name=Ms1 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3820 3670 0 1 {name=l516 lab=bgp}
-C {lab_pin.sym} 3780 3700 0 0 {name=l517 lab=su}
-C {lab_pin.sym} 3820 3730 0 1 {name=l518 lab=VSS}
-C {lab_pin.sym} 3820 3700 0 1 {name=l519 lab=VSS}
-T {start-up: pulls the bandgap sources on} 3860 3660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 3700 0 0 {name=Cb model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4600 3670 0 1 {name=l520 lab=VDDA}
-C {lab_pin.sym} 4600 3730 0 1 {name=l521 lab=bgp}
-T {bgp follows a fast vdda step, so the bandgap currents hold;
-also the amplifier's dominant pole} 4660 3660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4800 3700 0 0 {name=Cv model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4800 3670 0 1 {name=l522 lab=vbg}
-C {lab_pin.sym} 4800 3730 0 1 {name=l523 lab=VSS}
-T {filters the kick of a fast vdda step on vbg} 4860 3660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 3700 0 0 {name=Mbp L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4220 3730 0 1 {name=l524 lab=bgp}
-C {lab_pin.sym} 4180 3700 0 0 {name=l525 lab=on}
-C {lab_pin.sym} 4220 3670 0 1 {name=l526 lab=VDDA}
-C {lab_pin.sym} 4220 3700 0 1 {name=l527 lab=VDDA}
-T {holds the bandgap off in power-down} 4260 3660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 4500 0 0 {name=Rd1 L=638.2 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 4470 0 1 {name=l528 lab=VDDA}
-C {lab_pin.sym} 0 4530 0 1 {name=l529 lab=dv1}
-C {lab_pin.sym} -20 4500 0 0 {name=l530 lab=VSS}
-T {divider: 0.47 of vdda across Rd1 and Rd2, trip near 1.565 V at every corner} 60 4460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 200 4500 0 0 {name=Rd2 L=638.2 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 200 4470 0 1 {name=l531 lab=dv1}
-C {lab_pin.sym} 200 4530 0 1 {name=l532 lab=vdiv}
-C {lab_pin.sym} 180 4500 0 0 {name=l533 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 4500 0 0 {name=Rd3 L=350.6 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 400 4470 0 1 {name=l534 lab=vdiv}
-C {lab_pin.sym} 400 4530 0 1 {name=l535 lab=dv2}
-C {lab_pin.sym} 380 4500 0 0 {name=l536 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 4500 0 0 {name=Rd4 L=350.6 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 600 4470 0 1 {name=l537 lab=dv2}
-C {lab_pin.sym} 600 4530 0 1 {name=l538 lab=dv3}
-C {lab_pin.sym} 580 4500 0 0 {name=l539 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 4500 0 0 {name=Rd5 L=350.6 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 800 4470 0 1 {name=l540 lab=dv3}
-C {lab_pin.sym} 800 4530 0 1 {name=l541 lab=dv4}
-C {lab_pin.sym} 780 4500 0 0 {name=l542 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1000 4500 0 0 {name=Rd6 L=350.6 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1000 4470 0 1 {name=l543 lab=dv4}
-C {lab_pin.sym} 1000 4530 0 1 {name=l544 lab=dh}
-C {lab_pin.sym} 980 4500 0 0 {name=l545 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 4500 0 0 {name=Rdh L=7.6 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 4470 0 1 {name=l546 lab=dh}
-C {lab_pin.sym} 1200 4530 0 1 {name=l547 lab=ds}
-C {lab_pin.sym} 1180 4500 0 0 {name=l548 lab=VSS}
-T {hysteresis, shorted while vdda is bad} 1260 4460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 4700 0 0 {name=Mdh L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 4670 0 1 {name=l549 lab=dh}
-C {lab_pin.sym} 1380 4700 0 0 {name=l550 lab=supply_okb}
-C {lab_pin.sym} 1420 4730 0 1 {name=l551 lab=ds}
-C {lab_pin.sym} 1420 4700 0 1 {name=l552 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 4700 0 0 {name=Mdo L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 4670 0 1 {name=l553 lab=ds}
-C {lab_pin.sym} 1780 4700 0 0 {name=l554 lab=on}
-C {lab_pin.sym} 1820 4730 0 1 {name=l555 lab=VSS}
-C {lab_pin.sym} 1820 4700 0 1 {name=l556 lab=VSS}
-T {no divider current in power-down} 1860 4660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 4500 0 0 {name=Cd1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2200 4470 0 1 {name=l557 lab=VDDA}
-C {lab_pin.sym} 2200 4530 0 1 {name=l558 lab=vdiv}
-T {the capacitors divide as the resistors do,
-so a fast vdda step reaches vdiv at once} 2260 4460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 4500 0 0 {name=Cd2 model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2400 4470 0 1 {name=l559 lab=vdiv}
-C {lab_pin.sym} 2400 4530 0 1 {name=l560 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 5100 0 0 {name=Mc3 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 5130 0 1 {name=l561 lab=cd}
-C {lab_pin.sym} -20 5100 0 0 {name=l562 lab=cd}
-C {lab_pin.sym} 20 5070 0 1 {name=l563 lab=VDDA}
-C {lab_pin.sym} 20 5100 0 1 {name=l564 lab=VDDA}
-T {mirror load, lvt to keep the pair saturated} 60 5060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 5100 0 0 {name=Mc4 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 5130 0 1 {name=l565 lab=mon}
-C {lab_pin.sym} 380 5100 0 0 {name=l566 lab=cd}
-C {lab_pin.sym} 420 5070 0 1 {name=l567 lab=VDDA}
-C {lab_pin.sym} 420 5100 0 1 {name=l568 lab=VDDA}
-T {matches XMc3} 460 5060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 5300 0 0 {name=Mc1 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 5270 0 1 {name=l569 lab=cd}
-C {lab_pin.sym} -20 5300 0 0 {name=l570 lab=vbg}
-C {lab_pin.sym} 20 5330 0 1 {name=l571 lab=ct}
-C {lab_pin.sym} 20 5300 0 1 {name=l572 lab=VSS}
-T {comparator pair, vdiv against vbg} 60 5260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 5300 0 0 {name=Mc2 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 5270 0 1 {name=l573 lab=mon}
-C {lab_pin.sym} 380 5300 0 0 {name=l574 lab=vdiv}
-C {lab_pin.sym} 420 5330 0 1 {name=l575 lab=ct}
-C {lab_pin.sym} 420 5300 0 1 {name=l576 lab=VSS}
-T {matches XMc1} 460 5260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 5500 0 0 {name=Mct L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 5470 0 1 {name=l577 lab=ct}
-C {lab_pin.sym} -20 5500 0 0 {name=l578 lab=ncore}
-C {lab_pin.sym} 20 5530 0 1 {name=l579 lab=VSS}
-C {lab_pin.sym} 20 5500 0 1 {name=l580 lab=VSS}
-T {tail, 4 uA; short, so that the swing of ct
-kicks ncore through little capacitance} 60 5460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 5100 0 0 {name=Mq3 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 5130 0 1 {name=l581 lab=qd}
-C {lab_pin.sym} 1180 5100 0 0 {name=l582 lab=qd}
-C {lab_pin.sym} 1220 5070 0 1 {name=l583 lab=VDDA}
-C {lab_pin.sym} 1220 5100 0 1 {name=l584 lab=VDDA}
-T {vref check: vref against vq} 1260 5060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 5100 0 0 {name=Mq4 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1620 5130 0 1 {name=l585 lab=qmon}
-C {lab_pin.sym} 1580 5100 0 0 {name=l586 lab=qd}
-C {lab_pin.sym} 1620 5070 0 1 {name=l587 lab=VDDA}
-C {lab_pin.sym} 1620 5100 0 1 {name=l588 lab=VDDA}
-T {matches XMq3} 1660 5060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 5300 0 0 {name=Mq1 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 5270 0 1 {name=l589 lab=qd}
-C {lab_pin.sym} 1180 5300 0 0 {name=l590 lab=vq}
-C {lab_pin.sym} 1220 5330 0 1 {name=l591 lab=qt}
-C {lab_pin.sym} 1220 5300 0 1 {name=l592 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 5300 0 0 {name=Mq2 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 5270 0 1 {name=l593 lab=qmon}
-C {lab_pin.sym} 1580 5300 0 0 {name=l594 lab=vref}
-C {lab_pin.sym} 1620 5330 0 1 {name=l595 lab=qt}
-C {lab_pin.sym} 1620 5300 0 1 {name=l596 lab=VSS}
-T {matches XMq1} 1660 5260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 5500 0 0 {name=Mqt L=2 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 5470 0 1 {name=l597 lab=qt}
-C {lab_pin.sym} 1180 5500 0 0 {name=l598 lab=ncore}
-C {lab_pin.sym} 1220 5530 0 1 {name=l599 lab=VSS}
-C {lab_pin.sym} 1220 5500 0 1 {name=l600 lab=VSS}
-T {tail, 0.25 uA} 1260 5460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 5100 0 0 {name=Mo1 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2420 5130 0 1 {name=l601 lab=so1}
-C {lab_pin.sym} 2380 5100 0 0 {name=l602 lab=mon}
-C {lab_pin.sym} 2420 5070 0 1 {name=l603 lab=VDDA}
-C {lab_pin.sym} 2420 5100 0 1 {name=l604 lab=VDDA}
-T {W/L half that of XMc4, so that it carries the 1 uA of XMo3 when the pair is
-balanced and the second stage adds no offset; small, for speed} 2460 5060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 5300 0 0 {name=Mo2 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2420 5330 0 1 {name=l605 lab=supply_ok}
-C {lab_pin.sym} 2380 5300 0 0 {name=l606 lab=qmon}
-C {lab_pin.sym} 2420 5270 0 1 {name=l607 lab=so1}
-C {lab_pin.sym} 2420 5300 0 1 {name=l608 lab=VDDA}
-T {in series: supply_ok pulls up only with vref good too} 2460 5260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 5500 0 0 {name=Mo3 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 5470 0 1 {name=l609 lab=supply_ok}
-C {lab_pin.sym} 2380 5500 0 0 {name=l610 lab=ncore}
-C {lab_pin.sym} 2420 5530 0 1 {name=l611 lab=VSS}
-C {lab_pin.sym} 2420 5500 0 1 {name=l612 lab=VSS}
-T {1 uA pull-down; W 1 um, since the 1.5 V swing of supply_ok
-through a wider drain moved ncore and the outputs at the trip} 2460 5460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 5500 0 0 {name=Mo4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 5470 0 1 {name=l613 lab=supply_ok}
-C {lab_pin.sym} 2780 5500 0 0 {name=l614 lab=su}
-C {lab_pin.sym} 2820 5530 0 1 {name=l615 lab=VSS}
-C {lab_pin.sym} 2820 5500 0 1 {name=l616 lab=VSS}
-T {bad while the bandgap starts} 2860 5460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 5500 0 0 {name=M59 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3220 5470 0 1 {name=l617 lab=supply_ok}
-C {lab_pin.sym} 3180 5500 0 0 {name=l618 lab=core_okb}
-C {lab_pin.sym} 3220 5530 0 1 {name=l619 lab=VSS}
-C {lab_pin.sym} 3220 5500 0 1 {name=l620 lab=VSS}
-T {bad until the core holds} 3260 5460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 5100 0 0 {name=M62 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3620 5130 0 1 {name=l621 lab=supply_okb}
-C {lab_pin.sym} 3580 5100 0 0 {name=l622 lab=supply_ok}
-C {lab_pin.sym} 3620 5070 0 1 {name=l623 lab=VDDA}
-C {lab_pin.sym} 3620 5100 0 1 {name=l624 lab=VDDA}
-T {minimum inverter} 3660 5060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 5300 0 0 {name=M63 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3620 5270 0 1 {name=l625 lab=supply_okb}
-C {lab_pin.sym} 3580 5300 0 0 {name=l626 lab=supply_ok}
-C {lab_pin.sym} 3620 5330 0 1 {name=l627 lab=VSS}
-C {lab_pin.sym} 3620 5300 0 1 {name=l628 lab=VSS}
-T {minimum inverter} 3660 5260 0 0 0.2 0.2 {}
+T {vdda monitor} 0 1900 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=M50 L=4 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2030 0 1 {name=l221 lab=r}
+C {lab_pin.sym} -20 2000 0 0 {name=l222 lab=r}
+C {lab_pin.sym} 20 1970 0 1 {name=l223 lab=VDDA}
+C {lab_pin.sym} 20 2000 0 1 {name=l224 lab=VDDA}
+T {r = vdda less one Vsg at 4 uA; near weak inversion, so its fall with temperature
+matches the rise of tap and the resistor corner moves it little} 60 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=M51 L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2170 0 1 {name=l225 lab=r}
+C {lab_pin.sym} -20 2200 0 0 {name=l226 lab=ncore}
+C {lab_pin.sym} 20 2230 0 1 {name=l227 lab=VSS}
+C {lab_pin.sym} 20 2200 0 1 {name=l228 lab=VSS}
+T {0.4 of XM1, 4 uA} 60 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2200 0 0 {name=M52 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2170 0 1 {name=l229 lab=r}
+C {lab_pin.sym} 380 2200 0 0 {name=l230 lab=supply_okb}
+C {lab_pin.sym} 420 2230 0 1 {name=l231 lab=rh}
+C {lab_pin.sym} 420 2200 0 1 {name=l232 lab=VSS}
+T {hysteresis: 0.75 uA more into XM50 while vdda is bad, 10 to 17 mV} 460 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2400 0 0 {name=M53 L=4 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2370 0 1 {name=l233 lab=rh}
+C {lab_pin.sym} 380 2400 0 0 {name=l234 lab=ncore}
+C {lab_pin.sym} 420 2430 0 1 {name=l235 lab=VSS}
+C {lab_pin.sym} 420 2400 0 1 {name=l236 lab=VSS}
+T {0.075 of XM1} 460 2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 2000 0 0 {name=M54 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 2030 0 1 {name=l237 lab=cs}
+C {lab_pin.sym} 780 2000 0 0 {name=l238 lab=pbias}
+C {lab_pin.sym} 820 1970 0 1 {name=l239 lab=VDDA}
+C {lab_pin.sym} 820 2000 0 1 {name=l240 lab=VDDA}
+T {tail, 0.4 of XM3, 4 uA} 860 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 2200 0 0 {name=M55 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 2230 0 1 {name=l241 lab=oa}
+C {lab_pin.sym} 780 2200 0 0 {name=l242 lab=tap}
+C {lab_pin.sym} 820 2170 0 1 {name=l243 lab=cs}
+C {lab_pin.sym} 820 2200 0 1 {name=l244 lab=VDDA}
+T {pair compares r with tap; lvt for headroom at 1.45 V, small so
+that its gate capacitance barely kicks tap} 860 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2200 0 0 {name=M56 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 2230 0 1 {name=l245 lab=mon}
+C {lab_pin.sym} 1180 2200 0 0 {name=l246 lab=r}
+C {lab_pin.sym} 1220 2170 0 1 {name=l247 lab=cs}
+C {lab_pin.sym} 1220 2200 0 1 {name=l248 lab=VDDA}
+T {matches XM55} 1260 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 2400 0 0 {name=M57 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 2370 0 1 {name=l249 lab=oa}
+C {lab_pin.sym} 780 2400 0 0 {name=l250 lab=oa}
+C {lab_pin.sym} 820 2430 0 1 {name=l251 lab=VSS}
+C {lab_pin.sym} 820 2400 0 1 {name=l252 lab=VSS}
+T {lvt mirror, well below the pair drains at every corner} 860 2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 2400 0 0 {name=M58 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 2370 0 1 {name=l253 lab=mon}
+C {lab_pin.sym} 1180 2400 0 0 {name=l254 lab=oa}
+C {lab_pin.sym} 1220 2430 0 1 {name=l255 lab=VSS}
+C {lab_pin.sym} 1220 2400 0 1 {name=l256 lab=VSS}
+T {matches XM57} 1260 2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 2400 0 0 {name=M59 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 2370 0 1 {name=l257 lab=supply_ok}
+C {lab_pin.sym} 2380 2400 0 0 {name=l258 lab=core_okb}
+C {lab_pin.sym} 2420 2430 0 1 {name=l259 lab=VSS}
+C {lab_pin.sym} 2420 2400 0 1 {name=l260 lab=VSS}
+T {holds vdda bad until the core holds; vref overshoots after
+start-up and must not make det fall again. On supply_ok, not mon, where a pull-up
+found a path back through the pair in power-down} 2460 2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2000 0 0 {name=M60 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 2030 0 1 {name=l261 lab=supply_ok}
+C {lab_pin.sym} 1980 2000 0 0 {name=l262 lab=pbias}
+C {lab_pin.sym} 2020 1970 0 1 {name=l263 lab=VDDA}
+C {lab_pin.sym} 2020 2000 0 1 {name=l264 lab=VDDA}
+T {second stage load, 0.5 uA} 2060 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 2200 0 0 {name=M61 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 2170 0 1 {name=l265 lab=supply_ok}
+C {lab_pin.sym} 1980 2200 0 0 {name=l266 lab=mon}
+C {lab_pin.sym} 2020 2230 0 1 {name=l267 lab=VSS}
+C {lab_pin.sym} 2020 2200 0 1 {name=l268 lab=VSS}
+T {small, so that mon carries some 15 fF and answers within 20 ns at 20 mV} 2060 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 2000 0 0 {name=M62 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 2030 0 1 {name=l269 lab=supply_okb}
+C {lab_pin.sym} 2380 2000 0 0 {name=l270 lab=supply_ok}
+C {lab_pin.sym} 2420 1970 0 1 {name=l271 lab=VDDA}
+C {lab_pin.sym} 2420 2000 0 1 {name=l272 lab=VDDA}
+T {minimum inverter} 2460 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 2200 0 0 {name=M63 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 2170 0 1 {name=l273 lab=supply_okb}
+C {lab_pin.sym} 2380 2200 0 0 {name=l274 lab=supply_ok}
+C {lab_pin.sym} 2420 2230 0 1 {name=l275 lab=VSS}
+C {lab_pin.sym} 2420 2200 0 1 {name=l276 lab=VSS}
+T {minimum inverter} 2460 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 2000 0 0 {name=Ctap1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2800 1970 0 1 {name=l277 lab=tap}
+C {lab_pin.sym} 2800 2030 0 1 {name=l278 lab=VSS}
+T {2 pF with Ctap2: holds tap against the kicks of vref and of the pair
+on a fast vdda step, 120 ns against R2a} 2860 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 2000 0 0 {name=Ctap2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2900 1970 0 1 {name=l279 lab=tap}
+C {lab_pin.sym} 2900 2030 0 1 {name=l280 lab=VSS}
 T {det: on, core holds and vdda good} 0 2600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2700 0 0 {name=M30 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2730 0 1 {name=l281 lab=dstack1}
@@ -783,3 +523,7 @@ C {capa.sym} 3400 -200 0 0 {name=CW3 m=1 value=30f footprint=1206 device="wire e
 C {lab_pin.sym} 3400 -230 0 1 {name=l319 lab=ncore}
 C {lab_pin.sym} 3400 -170 0 1 {name=l320 lab=VSS}
 T {ncore wire to the detector and monitor} 3440 -240 0 0 0.2 0.2 {}
+C {capa.sym} 3600 -200 0 0 {name=CW4 m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 3600 -230 0 1 {name=l321 lab=tap}
+C {lab_pin.sym} 3600 -170 0 1 {name=l322 lab=VSS}
+T {tap wire to the monitor} 3640 -240 0 0 0.2 0.2 {}
