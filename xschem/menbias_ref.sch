@@ -360,6 +360,83 @@ C {lab_pin.sym} 2580 1300 0 0 {name=l218 lab=core_okb}
 C {lab_pin.sym} 2620 1330 0 1 {name=l219 lab=VSS}
 C {lab_pin.sym} 2620 1300 0 1 {name=l220 lab=VSS}
 T {off while the core holds} 2660 1260 0 0 0.2 0.2 {}
+T {vdda monitor} 0 1900 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=M50 L=4 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2030 0 1 {name=l221 lab=r}
+C {lab_pin.sym} -20 2000 0 0 {name=l222 lab=r}
+C {lab_pin.sym} 20 1970 0 1 {name=l223 lab=VDDA}
+C {lab_pin.sym} 20 2000 0 1 {name=l224 lab=VDDA}
+T {r = vdda less one Vsg at 4 uA; near weak inversion, so its fall with temperature
+matches the rise of tap and the resistor corner moves it little} 60 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=M51 L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2170 0 1 {name=l225 lab=r}
+C {lab_pin.sym} -20 2200 0 0 {name=l226 lab=ncore}
+C {lab_pin.sym} 20 2230 0 1 {name=l227 lab=VSS}
+C {lab_pin.sym} 20 2200 0 1 {name=l228 lab=VSS}
+T {0.4 of XM1, 4 uA} 60 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2200 0 0 {name=M52 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2170 0 1 {name=l229 lab=r}
+C {lab_pin.sym} 380 2200 0 0 {name=l230 lab=supply_okb}
+C {lab_pin.sym} 420 2230 0 1 {name=l231 lab=rh}
+C {lab_pin.sym} 420 2200 0 1 {name=l232 lab=VSS}
+T {hysteresis: 0.75 uA more into XM50 while vdda is bad, 10 to 17 mV} 460 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2400 0 0 {name=M53 L=4 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2370 0 1 {name=l233 lab=rh}
+C {lab_pin.sym} 380 2400 0 0 {name=l234 lab=ncore}
+C {lab_pin.sym} 420 2430 0 1 {name=l235 lab=VSS}
+C {lab_pin.sym} 420 2400 0 1 {name=l236 lab=VSS}
+T {0.075 of XM1} 460 2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 2000 0 0 {name=M54 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 2030 0 1 {name=l237 lab=cs}
+C {lab_pin.sym} 780 2000 0 0 {name=l238 lab=pbias}
+C {lab_pin.sym} 820 1970 0 1 {name=l239 lab=VDDA}
+C {lab_pin.sym} 820 2000 0 1 {name=l240 lab=VDDA}
+T {tail, 0.4 of XM3, 4 uA} 860 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 2200 0 0 {name=M55 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 2230 0 1 {name=l241 lab=oa}
+C {lab_pin.sym} 780 2200 0 0 {name=l242 lab=tap}
+C {lab_pin.sym} 820 2170 0 1 {name=l243 lab=cs}
+C {lab_pin.sym} 820 2200 0 1 {name=l244 lab=VDDA}
+T {pair compares r with tap; lvt for headroom at 1.45 V, small so
+that its gate capacitance barely kicks tap} 860 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2200 0 0 {name=M56 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 2230 0 1 {name=l245 lab=mon}
+C {lab_pin.sym} 1180 2200 0 0 {name=l246 lab=r}
+C {lab_pin.sym} 1220 2170 0 1 {name=l247 lab=cs}
+C {lab_pin.sym} 1220 2200 0 1 {name=l248 lab=VDDA}
+T {matches XM55} 1260 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 2400 0 0 {name=M57 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 2370 0 1 {name=l249 lab=oa}
+C {lab_pin.sym} 780 2400 0 0 {name=l250 lab=oa}
+C {lab_pin.sym} 820 2430 0 1 {name=l251 lab=VSS}
+C {lab_pin.sym} 820 2400 0 1 {name=l252 lab=VSS}
+T {lvt mirror, well below the pair drains at every corner} 860 2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 2400 0 0 {name=M58 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 2370 0 1 {name=l253 lab=mon}
+C {lab_pin.sym} 1180 2400 0 0 {name=l254 lab=oa}
+C {lab_pin.sym} 1220 2430 0 1 {name=l255 lab=VSS}
+C {lab_pin.sym} 1220 2400 0 1 {name=l256 lab=VSS}
+T {matches XM57} 1260 2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 2400 0 0 {name=M59 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 2370 0 1 {name=l257 lab=supply_ok}
+C {lab_pin.sym} 2380 2400 0 0 {name=l258 lab=core_okb}
+C {lab_pin.sym} 2420 2430 0 1 {name=l259 lab=VSS}
+C {lab_pin.sym} 2420 2400 0 1 {name=l260 lab=VSS}
+T {holds vdda bad until the core holds; vref overshoots after
+start-up and must not make det fall again. On supply_ok, not mon, where a pull-up
+found a path back through the pair in power-down} 2460 2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2000 0 0 {name=M60 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 2030 0 1 {name=l261 lab=supply_ok}
+C {lab_pin.sym} 1980 2000 0 0 {name=l262 lab=pbias}
+C {lab_pin.sym} 2020 1970 0 1 {name=l263 lab=VDDA}
+C {lab_pin.sym} 2020 2000 0 1 {name=l264 lab=VDDA}
+T {second stage load, 0.5 uA} 2060 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 2200 0 0 {name=M61 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 2170 0 1 {name=l265 lab=supply_ok}
+C {lab_pin.sym} 1980 2200 0 0 {name=l266 lab=mon}
+C {lab_pin.sym} 2020 2230 0 1 {name=l267 lab=VSS}
+C {lab_pin.sym} 2020 2200 0 1 {name=l268 lab=VSS}
+T {small, so that mon carries some 15 fF and answers within 20 ns at 20 mV} 2060 2160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 2000 0 0 {name=M62 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 2030 0 1 {name=l269 lab=supply_okb}
 C {lab_pin.sym} 2380 2000 0 0 {name=l270 lab=supply_ok}
@@ -375,8 +452,8 @@ T {minimum inverter} 2460 2160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 2000 0 0 {name=Ctap1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2800 1970 0 1 {name=l277 lab=tap}
 C {lab_pin.sym} 2800 2030 0 1 {name=l278 lab=VSS}
-T {2 pF with Ctap2 on the divider's midpoint;
-the line loop and its psrr were set with them} 2860 1960 0 0 0.2 0.2 {}
+T {2 pF with Ctap2: holds tap against the kicks of vref and of the pair
+on a fast vdda step, 120 ns against R2a} 2860 1960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 2000 0 0 {name=Ctap2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2900 1970 0 1 {name=l279 lab=tap}
 C {lab_pin.sym} 2900 2030 0 1 {name=l280 lab=VSS}
@@ -446,174 +523,7 @@ C {capa.sym} 3400 -200 0 0 {name=CW3 m=1 value=30f footprint=1206 device="wire e
 C {lab_pin.sym} 3400 -230 0 1 {name=l319 lab=ncore}
 C {lab_pin.sym} 3400 -170 0 1 {name=l320 lab=VSS}
 T {ncore wire to the detector and monitor} 3440 -240 0 0 0.2 0.2 {}
-T {vdda monitor: vdda against a bandgap level made by the branches themselves} 0 3400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3500 0 0 {name=Mmx L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 3470 0 1 {name=l323 lab=VDDA}
-C {lab_pin.sym} -20 3500 0 0 {name=l324 lab=off}
-C {lab_pin.sym} 20 3530 0 1 {name=l325 lab=mx}
-C {lab_pin.sym} 20 3500 0 1 {name=l326 lab=VDDA}
-T {branch supply, off in power-down; wide, so its drop
-moves the trip by under 1 mV} 60 3460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 3500 0 0 {name=Ra1 L=593 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 400 3470 0 1 {name=l327 lab=mx}
-C {lab_pin.sym} 400 3530 0 1 {name=l328 lab=e1}
-C {lab_pin.sym} 380 3500 0 0 {name=l329 lab=VSS}
-T {a quarter of Ra2, so Q1 runs at four times
-the current of Q2 and dVbe is Vt ln 96} 460 3460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pnp_05v5.sym} 800 3500 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 820 3470 0 1 {name=l330 lab=e1}
-C {lab_pin.sym} 780 3500 0 0 {name=l331 lab=VSS}
-C {lab_pin.sym} 820 3530 0 1 {name=l332 lab=VSS}
-T {unit} 860 3460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 3500 0 0 {name=Rh L=10 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 3470 0 1 {name=l333 lab=mx}
-C {lab_pin.sym} 1200 3530 0 1 {name=l334 lab=rh}
-C {lab_pin.sym} 1180 3500 0 0 {name=l335 lab=VSS}
-T {hysteresis, 4 to 9 mV} 1260 3460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 3500 0 0 {name=Mh L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 3470 0 1 {name=l336 lab=mx}
-C {lab_pin.sym} 1580 3500 0 0 {name=l337 lab=supply_okb}
-C {lab_pin.sym} 1620 3530 0 1 {name=l338 lab=rh}
-C {lab_pin.sym} 1620 3500 0 1 {name=l339 lab=VDDA}
-T {shorts Rh while vdda is good} 1660 3460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2000 3500 0 0 {name=Ra2 L=2422 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 3470 0 1 {name=l340 lab=rh}
-C {lab_pin.sym} 2000 3530 0 1 {name=l341 lab=n2}
-C {lab_pin.sym} 1980 3500 0 0 {name=l342 lab=VSS}
-T {n2 meets e1 when I Rb1 = dVbe, that is at
-vdda = Vbe + 6.9 dVbe: 1.47 V cold, 1.56 V hot} 2060 3460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2400 3500 0 0 {name=Rb1 L=352 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2400 3470 0 1 {name=l343 lab=n2}
-C {lab_pin.sym} 2400 3530 0 1 {name=l344 lab=e2}
-C {lab_pin.sym} 2380 3500 0 0 {name=l345 lab=VSS}
-T {of the kind of Ra2} 2460 3460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pnp_05v5.sym} 2800 3500 0 0 {name=Q2 model=pnp_05v5_W3p40L3p40 m=24 spiceprefix=X}
-C {lab_pin.sym} 2820 3470 0 1 {name=l346 lab=e2}
-C {lab_pin.sym} 2780 3500 0 0 {name=l347 lab=VSS}
-C {lab_pin.sym} 2820 3530 0 1 {name=l348 lab=VSS}
-T {24 units} 2860 3460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 3500 0 0 {name=Cn2t model=cap_mim_m3_1 W=12.4 L=12.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3200 3470 0 1 {name=l349 lab=mx}
-C {lab_pin.sym} 3200 3530 0 1 {name=l350 lab=n2}
-T {Cn2t and Cn2b divide a fast vdda step onto n2 as the branch
-does at dc, sized at ff_hot where the pair's gate adds most;
-n2 alone would take 100 ns against 230 kohm} 3260 3460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 3700 0 0 {name=Cn2b model=cap_mim_m3_1 W=19.8 L=19.8 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3200 3670 0 1 {name=l351 lab=n2}
-C {lab_pin.sym} 3200 3730 0 1 {name=l352 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 3700 0 0 {name=Ce1t model=cap_mim_m3_1 W=1.1 L=1.1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3600 3670 0 1 {name=l353 lab=mx}
-C {lab_pin.sym} 3600 3730 0 1 {name=l354 lab=e1}
-T {the same for e1} 3660 3660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3900 0 0 {name=Mpa L=5 W=50 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 3870 0 1 {name=l355 lab=xa}
-C {lab_pin.sym} -20 3900 0 0 {name=l356 lab=n2}
-C {lab_pin.sym} 20 3930 0 1 {name=l357 lab=pt}
-C {lab_pin.sym} 20 3900 0 1 {name=l358 lab=VSS}
-T {preamplifier pair, 250 um2 each: 20 mV of vdda
-is only 2.5 mV between n2 and e1} 60 3860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 3900 0 0 {name=Mpb L=5 W=50 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 3870 0 1 {name=l359 lab=xb}
-C {lab_pin.sym} 380 3900 0 0 {name=l360 lab=e1}
-C {lab_pin.sym} 420 3930 0 1 {name=l361 lab=pt}
-C {lab_pin.sym} 420 3900 0 1 {name=l362 lab=VSS}
-T {matches XMpa} 460 3860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 3900 0 0 {name=Mka L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 3870 0 1 {name=l363 lab=pa}
-C {lab_pin.sym} 780 3900 0 0 {name=l364 lab=ncas}
-C {lab_pin.sym} 820 3930 0 1 {name=l365 lab=xa}
-C {lab_pin.sym} 820 3900 0 1 {name=l366 lab=VSS}
-T {cascodes keep the pair's gate-drain capacitance
-off pa and pb} 860 3860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 3900 0 0 {name=Mkb L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 3870 0 1 {name=l367 lab=pb}
-C {lab_pin.sym} 1180 3900 0 0 {name=l368 lab=ncas}
-C {lab_pin.sym} 1220 3930 0 1 {name=l369 lab=xb}
-C {lab_pin.sym} 1220 3900 0 1 {name=l370 lab=VSS}
-T {matches XMka} 1260 3860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 3900 0 0 {name=Mpt L=4 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 3870 0 1 {name=l371 lab=pt}
-C {lab_pin.sym} 1580 3900 0 0 {name=l372 lab=ncore}
-C {lab_pin.sym} 1620 3930 0 1 {name=l373 lab=VSS}
-C {lab_pin.sym} 1620 3900 0 1 {name=l374 lab=VSS}
-T {tail, 0.3 of XM1, 3 uA} 1660 3860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2000 3900 0 0 {name=Rpa L=250 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 3870 0 1 {name=l375 lab=VDDA}
-C {lab_pin.sym} 2000 3930 0 1 {name=l376 lab=pa}
-C {lab_pin.sym} 1980 3900 0 0 {name=l377 lab=VSS}
-T {resistor loads: gain of 6 with a 12 ns pole
-and no mirror to mismatch} 2060 3860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2400 3900 0 0 {name=Rpb L=250 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2400 3870 0 1 {name=l378 lab=VDDA}
-C {lab_pin.sym} 2400 3930 0 1 {name=l379 lab=pb}
-C {lab_pin.sym} 2380 3900 0 0 {name=l380 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 4300 0 0 {name=Mc1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 4270 0 1 {name=l381 lab=qa}
-C {lab_pin.sym} -20 4300 0 0 {name=l382 lab=pa}
-C {lab_pin.sym} 20 4330 0 1 {name=l383 lab=ct}
-C {lab_pin.sym} 20 4300 0 1 {name=l384 lab=VSS}
-T {second stage; small gates keep the first pole short} 60 4260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 4300 0 0 {name=Mc2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 4270 0 1 {name=l385 lab=qb}
-C {lab_pin.sym} 380 4300 0 0 {name=l386 lab=pb}
-C {lab_pin.sym} 420 4330 0 1 {name=l387 lab=ct}
-C {lab_pin.sym} 420 4300 0 1 {name=l388 lab=VSS}
-T {matches XMc1} 460 4260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 4300 0 0 {name=Mct L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 4270 0 1 {name=l389 lab=ct}
-C {lab_pin.sym} 780 4300 0 0 {name=l390 lab=ncore}
-C {lab_pin.sym} 820 4330 0 1 {name=l391 lab=VSS}
-C {lab_pin.sym} 820 4300 0 1 {name=l392 lab=VSS}
-T {tail, 2 uA} 860 4260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 4300 0 0 {name=Rqa L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 4270 0 1 {name=l393 lab=VDDA}
-C {lab_pin.sym} 1200 4330 0 1 {name=l394 lab=qa}
-C {lab_pin.sym} 1180 4300 0 0 {name=l395 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1600 4300 0 0 {name=Rqb L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 4270 0 1 {name=l396 lab=VDDA}
-C {lab_pin.sym} 1600 4330 0 1 {name=l397 lab=qb}
-C {lab_pin.sym} 1580 4300 0 0 {name=l398 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 4300 0 0 {name=Md1 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 4270 0 1 {name=l399 lab=dd}
-C {lab_pin.sym} 1980 4300 0 0 {name=l400 lab=qb}
-C {lab_pin.sym} 2020 4330 0 1 {name=l401 lab=dt}
-C {lab_pin.sym} 2020 4300 0 1 {name=l402 lab=VSS}
-T {third stage, to a single end} 2060 4260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 4300 0 0 {name=Md2 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 4270 0 1 {name=l403 lab=mon}
-C {lab_pin.sym} 2380 4300 0 0 {name=l404 lab=qa}
-C {lab_pin.sym} 2420 4330 0 1 {name=l405 lab=dt}
-C {lab_pin.sym} 2420 4300 0 1 {name=l406 lab=VSS}
-T {matches XMd1} 2460 4260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 4300 0 0 {name=Mdt L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 4270 0 1 {name=l407 lab=dt}
-C {lab_pin.sym} 2780 4300 0 0 {name=l408 lab=ncore}
-C {lab_pin.sym} 2820 4330 0 1 {name=l409 lab=VSS}
-C {lab_pin.sym} 2820 4300 0 1 {name=l410 lab=VSS}
-T {tail, 1 uA} 2860 4260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 4700 0 0 {name=Md3 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 4670 0 1 {name=l411 lab=VDDA}
-C {lab_pin.sym} -20 4700 0 0 {name=l412 lab=dd}
-C {lab_pin.sym} 20 4730 0 1 {name=l413 lab=dd}
-C {lab_pin.sym} 20 4700 0 1 {name=l414 lab=VDDA}
-T {lvt for headroom above qa and qb; 16 um2, since
-lvt pfets match poorly} 60 4660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 4700 0 0 {name=Md4 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 4670 0 1 {name=l415 lab=VDDA}
-C {lab_pin.sym} 380 4700 0 0 {name=l416 lab=dd}
-C {lab_pin.sym} 420 4730 0 1 {name=l417 lab=mon}
-C {lab_pin.sym} 420 4700 0 1 {name=l418 lab=VDDA}
-T {matches XMd3} 460 4660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 4700 0 0 {name=M60 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 4670 0 1 {name=l419 lab=VDDA}
-C {lab_pin.sym} 780 4700 0 0 {name=l420 lab=mon}
-C {lab_pin.sym} 820 4730 0 1 {name=l421 lab=supply_ok}
-C {lab_pin.sym} 820 4700 0 1 {name=l422 lab=VDDA}
-T {mon sits 0.7 V above VSS when vdda is good, so a
-weak pull-down; no core gate here, det has it} 860 4660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 4700 0 0 {name=M61 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 4670 0 1 {name=l423 lab=supply_ok}
-C {lab_pin.sym} 1180 4700 0 0 {name=l424 lab=mon}
-C {lab_pin.sym} 1220 4730 0 1 {name=l425 lab=VSS}
-C {lab_pin.sym} 1220 4700 0 1 {name=l426 lab=VSS}
-T {0.2 uA while good} 1260 4660 0 0 0.2 0.2 {}
+C {capa.sym} 3600 -200 0 0 {name=CW4 m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 3600 -230 0 1 {name=l321 lab=tap}
+C {lab_pin.sym} 3600 -170 0 1 {name=l322 lab=VSS}
+T {tap wire to the monitor} 3640 -240 0 0 0.2 0.2 {}
