@@ -412,3 +412,32 @@ The design is not carried into the reference. A VDDA step still pulls vbg down s
 the vref-check level overshoot on the way), so ready never rose in the wake bench at tt. A
 settled bandgap level at power-up, a faster amplifier within the current budget (quiescent current
 169.5 uA at tt with it) and a release sigma under 3.5 mV at ff_hot remain to be found.
+
+A bandgap monitor that balances its own branches
+------------------------------------------------
+
+The bandgap monitor's slow wake came from its loop amplifier, so a loop-free level was tried. Two
+substrate PNP branches hang from VDDA through high-po resistors: Q1 (one unit) under Ra1, and Q2
+(24 units) under Ra2 and Rb1, with Ra1 a quarter of Ra2. The emitter of Q1 and the node above Rb1
+meet when Rb1 carries the dVbe of a 96 to 1 density ratio, that is at VDDA = Vbe + (Ra2/Rb1) dVbe,
+and a comparator on those two nodes trips there with no amplifier, start-up or bias of its own. The
+level rises 0.9 mV/K, which follows the outputs' floor: on the monitor bench it trips at 1.473 V at
+ss_cold, 1.515 V at tt and 1.564 V at ff_hot, and over the crossings at 1.467 to 1.569 V. The floor
+margin was positive at every corner and crossing run (at least 8.0 mV, at ff_hot), and the release
+at ff_hot read 1.586 V at the mean plus 3 sigma over 30 samples (5.1 mV sigma). Quiescent current
+at tt was 169.1 uA.
+
+Two faults were met, and the design is not carried into the reference. Between the two compared
+nodes the branches give only 0.12 of a VDDA change, 2.5 mV for 20 mV of overdrive, so every
+comparator offset reaches the trip eight times over. A pair of 250 um2 and a cascoded
+resistor-loaded preamplifier ahead of two further stages hold the sigma near 5 mV but answer in 39
+to 58 ns at 20 mV overdrive. A faster chain (a 125 um2 pair, 90 kohm loads) answered in 26 to 31 ns
+with 10.1 mV sigma at ff_hot. The first comparator, with a mirror load, took 450 ns, because node
+n2 (150 to 230 kohm) settles slowly after a VDDA step; a capacitive divider matched at ff_hot (Cn2t,
+Cn2b) then moved it at once. At a wake from a long power-down the comparator read good for 26 to
+50 ns while its bias came up, with e1 0.19 V above n2, and n2 then took over 1 us to charge through
+Ra2 into some 1.3 pF. In the wake bench at tt, ref_ok rose twice in the first wake and en to ready
+was 3.22 us, while later wakes after 1 us of power-down took 0.26 us from en to ref_ok. The modes,
+supply, start-up and pd benches and the wake at ss_cold were not run with it. A stage chain with
+more gain per current, an output that holds bad until every stage is biased, and a precharge of n2
+remain to be found.
