@@ -424,8 +424,8 @@ and a comparator on those two nodes trips there with no amplifier, start-up or b
 level rises 0.9 mV/K, which follows the outputs' floor: on the monitor bench it trips at 1.473 V at
 ss_cold, 1.515 V at tt and 1.564 V at ff_hot, and over the crossings at 1.467 to 1.569 V. The floor
 margin was positive at every corner and crossing run (at least 8.0 mV, at ff_hot), and the release
-at ff_hot read 1.586 V at the mean plus 3 sigma over 30 samples (5.1 mV sigma). Quiescent current
-at tt was 169.1 uA.
+at the mean plus 3 sigma over 30 samples read 1.586 V at ff_hot (5.1 mV sigma) and 1.486 V at
+ss_cold_rlow (4.4 mV sigma). Quiescent current at tt was 169.1 uA.
 
 Two faults were met, and the design is not carried into the reference. Between the two compared
 nodes the branches give only 0.12 of a VDDA change, 2.5 mV for 20 mV of overdrive, so every
