@@ -157,3 +157,40 @@ The line branch's output cascode is biased from VDDA, so its margin over Vdsat s
 rises with temperature and falls with the resistors, and the branch's output conductance rises
 there. These misses of the project's row ``psrr_line`` stand in ``signoff/pending``. The outputs'
 sensitivity holds at every crossing.
+
+VDDA monitor at the corners and crossings
+-----------------------------------------
+
+The monitor and floor benches were run at the three corners and the eight crossings on the
+schematic netlists of commit 9ca161f, and the monitor bench with 30 fixed-seed mismatch samples
+(seeds 1 to 30) at ss_cold_rlow on commit 5ab2b10, whose reference is the same:
+
+.. code-block:: sh
+
+   signoff sim signoff/crossings/menbias_crossings.toml monitor --samples 0 --corner tt,ss_cold,ff_hot,ss_cold_rlow,ss_hot_low,ff_cold_low,ff_hot_low,ff_hot_low_rlow,ff_hot_rhigh,sf,fs
+   signoff sim signoff/crossings/menbias_crossings.toml floor --corner (the same)
+   signoff sim signoff/crossings/menbias_crossings.toml monitor --corner ss_cold_rlow --samples 30
+
+The floor is the VDDA at which the first output leaves its band about its value at 1.62 V on the
+floor bench's 40 us ramp with the buffer on, and the margin is the trip less the floor.
+
+.. csv-table::
+   :header: "Corner or crossing", "trip (V)", "release (V)", "response at 20 mV (ns)", "floor (V)", "floor margin (mV)"
+
+   "tt", "1.531", "1.544", "12.7", "1.364", "168"
+   "ss_cold", "1.540", "1.550", "12.7", "1.317", "223"
+   "ff_hot", "1.535", "1.552", "13.5", "1.556", "-20.6"
+   "ss_cold_rlow", "1.579", "1.589", "9.9", "1.349", "229"
+   "ss_hot_low", "1.538", "1.552", "11.9", "1.532", "5.7"
+   "ff_cold_low", "1.528", "1.538", "10.6", "1.261", "267"
+   "ff_hot_low", "1.508", "1.523", "11.4", "1.537", "-29.1"
+   "ff_hot_low_rlow", "1.535", "1.551", "9.6", "1.556", "-21.0"
+   "ff_hot_rhigh", "1.486", "1.502", "16.7", "1.503", "-15.8"
+   "sf", "1.570", "1.583", "11.5", "1.357", "212"
+   "fs", "1.493", "1.505", "14.2", "1.384", "108"
+
+Over the 30 samples at ss_cold_rlow the release is 1.590 V mean with 11.6 mV sigma, so the mean
+plus 3 sigma is 1.625 V, against the 1.59 V of the project's row ``monitor_release``, and a part
+2.6 sigma high never releases on a 1.62 V supply. At four hot crossings and at ff_hot the monitor
+trips below the floor, so ``ready`` can stay high while the line leaves its band on a slow fall of
+VDDA. Both rows stand in ``signoff/pending``.

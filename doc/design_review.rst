@@ -327,8 +327,10 @@ test that belongs to a later stage of the plan.
        1.590 V at ss_cold_rlow without mismatch, and at ff_hot its trip (1.535 V) sat below the
        VDDA at which the line leaves its band on a slow ramp (1.556 V).
      - serious
-     - A monitor whose trip follows the headroom that the outputs need, with its release at the
-       mean plus 4.5 sigma at most 1.60 V.
+     - A monitor whose trip stays above the outputs' floor, with its release at the mean plus
+       4.5 sigma at most 1.60 V. Three redesigns (two bandgap monitors and a self-balancing PNP
+       pair) met the release and floor but not the 20 ns response or the wake; the PMOS-threshold
+       monitor stays, and both rows are open.
      - ``benches/monitor.sp``: row ``monitor_release`` (30 samples, mean plus 3 sigma at most
        1.59 V, every corner); ``benches/floor.sp``: row ``monitor_floor_margin`` (trip above the
        first output's floor on a slow ramp); the crossings and 30 samples at ss_cold_rlow in
@@ -362,8 +364,11 @@ test that belongs to a later stage of the plan.
      - On 10 us VDDA ramps ``ref_ok`` pulsed for 68 to 196 ns at 1.03 to 1.17 V, because the
        monitor compared with a tap of a vref that was still rising.
      - moderate
-     - The monitor reads bad until vref is in its band.
-     - ``benches/startup.sp`` ramps; rows ``ref_ok_rises`` and ``release_rises`` in the wake bench.
+     - The monitor reads bad until vref is in its band. Not done: it came with the redesigns of
+       R38, which were not carried into the reference. The start-up bench's slow ramp holds the
+       clock until VDDA reaches 1.4 V, so the sequencer does not sample the pulse.
+     - ``benches/startup.sp`` part 1 (the pulse shows in ``det`` and ``ref_ok``, 59 to 150 ns at
+       0.90 to 1.07 V); rows ``ref_ok_rises`` and ``release_rises`` in the wake bench.
    * - R43
      - With the clock held, a power-up with ``en`` high could leave ``stup_rel`` set from the
        flops' random state, so the injector stayed off and the core at zero until the first clock
