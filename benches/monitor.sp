@@ -4,7 +4,7 @@ monitor: VDDA supply monitor, trip and release on a slow ramp, then its response
 
 * first run: VDDA wakes at the corner's supply or 1.7 V, whichever is higher, falls to vlow in 30 us
 * and comes back in 30 us
-* second run: no ramp; VDDA wakes at vtop and steps at 8 us to vstep, 20 mV below the trip of the
+* second run: no ramp; VDDA wakes at vtop and steps at 3 us to vstep, 20 mV below the trip of the
 * first run, with a 10 ns edge
 vramp ramp 0 pwl(0 {vtop} {tramp} {vtop} {tramp + 30u} {vlow} {tramp + 60u} {vtop})
 vstep vdda ramp pwl(0 0 {tstep} 0 {tstep + edge} {vstep - vtop})
@@ -46,12 +46,12 @@ meas tran release_v find v(vdda) when v(det)=0.7 rise=1 from=38u
 let step_level = trip_v - 0.02
 alterparam vstep = $&step_level
 alterparam tramp = 100u
-alterparam tstep = 8u
+alterparam tstep = 3u
 set trip_level = $&trip_v
 reset
-tran 0.2n 8.5u 0 0.5n
-meas tran trip_time_s when v(vdda)=$trip_level fall=1 from=7.9u
-meas tran det_fall_s when v(det)=0.7 fall=1 from=7.9u
+tran 0.5n 3.5u 0 1n
+meas tran trip_time_s when v(vdda)=$trip_level fall=1 from=2.9u
+meas tran det_fall_s when v(det)=0.7 fall=1 from=2.9u
 let response_ns = 1e9*(det_fall_s - trip_time_s)
 echo "response_ns = $&response_ns"
 .endc

@@ -174,11 +174,16 @@ module menbias_model #(
 
     // The detector is timed exactly, off the step grid: a ref_ok rounded to the next step can
     // cross a clock edge that the transistors' ref_ok misses. The #0 lets detect_at be set first.
+    // A held that stays low (forced by a testbench) waits for a change, so that the loop cannot
+    // spin within one time step.
     always begin
         wait (powered && !held);
         #0;
         if ($realtime < detect_at - 1.0e-3) #(detect_at - $realtime);
-        if (powered && $realtime >= detect_at - 1.0e-3) held = 1'b1;
+        if (powered && $realtime >= detect_at - 1.0e-3) begin
+            held = 1'b1;
+            if (!held) @(powered or held);
+        end
     end
 
     assign ref_ok = powered && held;
