@@ -194,3 +194,9 @@ plus 3 sigma is 1.625 V, against the 1.59 V of the project's row ``monitor_relea
 2.6 sigma high never releases on a 1.62 V supply. At four hot crossings and at ff_hot the monitor
 trips below the floor, so ``ready`` can stay high while the line leaves its band on a slow fall of
 VDDA. Both rows stand in ``signoff/pending``.
+
+The row ``monitor_release`` runs its 30 samples at tt, ss_cold and ff_hot. On commit 7992707
+(``signoff sim signoff/menbias.toml monitor --corner ss_cold,ff_hot``, seeds 1 to 30) the release
+reads 1.5506 V mean with 11.3 mV sigma at ss_cold and 1.5522 V with 12.0 mV at ff_hot, so the mean
+plus 3 sigma is 1.584 V and 1.588 V, within the row's 1.59 V, while the mean plus 4.5 sigma is
+1.601 V and 1.606 V, above the 1.60 V that the plan asks of it.

@@ -158,7 +158,6 @@ def numbers(values):
 
     # power-down and sleep
     number["ipd_max"] = fixed(max(values.row("ipd")), 3)
-    number["ipd_tt_na"] = fixed(min(values.figure("pd", "ipd_ua", "tt")) * 1e3, 1)
     number["iq_tt"] = fixed(max(values.row("iq", "tt")), 1)
     number["awake_ua"] = fixed(values.derived("sleep", "awake_ua")[0], 1)
     for key, at in (("sleep_5us", "5e-06"), ("sleep_100us", "0.0001"), ("sleep_10ms", "0.01")):

@@ -15,7 +15,7 @@ from waveforms import MeasureError  # noqa: E402
 FIELDS = ("source", "bench", "run", "name", "value", "unit")
 CONFIGS = ("menbias", "menbias_buffer")
 FIGURE_LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*")
-LOGS = ("run.log", "post.log")
+LOGS = ("run.log", "post.log", "command.log")
 CHARGE_WINDOW_S = 3e-6
 SLEEP_GAPS_S = (5e-6, 1e-4, 1e-2)
 

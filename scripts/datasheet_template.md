@@ -112,8 +112,7 @@ In power-down every control is low except `pd`. The reference and mirror are off
 pbias at VDDA and ncore, nbias, vcas and the line at VSS, so every wake starts from a line at 0 V.
 The clock is gated by a single sky130_fd_sc_hd__and2b_1 cell at the pin, so no flip-flop toggles.
 The power-down current is at most {ipd_max} uA at ff_hot with VDDA at 1.98 V, VDDD at 1.62 or
-1.98 V, the outputs held at 1.5 V and the clock running, and {ipd_tt_na} nA at tt (pd bench, both
-supplies counted).
+1.98 V, the outputs held at 1.5 V and the clock running (pd bench, both supplies counted).
 
 ## Mode changes
 
