@@ -69,6 +69,19 @@ def characteristic(values, name, decimals, config="menbias", run=None):
     return fixed(min(every), decimals), span(typical, decimals), fixed(max(every), decimals)
 
 
+def characteristic_of_rows(values, names, decimals):
+    """Least, typical and greatest over several rows that judge one figure in parts."""
+    every = [value for name in names for value in values.row(name)]
+    typical = [value for name in names for value in values.row(name, "tt")]
+    return fixed(min(every), decimals), span(typical, decimals), fixed(max(every), decimals)
+
+
+def upper_bound(values, name, decimals):
+    """Typical and greatest of a row whose figure is the mean plus 3 sigma (its values also hold the
+    mean less 3 sigma, which no limit judges)."""
+    return "", fixed(max(values.row(name, "tt")), decimals), fixed(max(values.row(name)), decimals)
+
+
 def electrical_table(values):
     def row(parameter, conditions, cells, unit, bench, source=MACRO):
         return f"| {parameter} | {conditions} | {' | '.join(cells)} | {unit} | {bench}, {source} |"
@@ -98,8 +111,8 @@ def electrical_table(values):
             "wake"),
         row("`ready` after the last output settles", "count 0, acting as the floor of 9, two clock phases",
             characteristic(values, "count_ready_margin", 2), "us", "count"),
-        row("Reference start-up", "every power-up case of the start-up bench",
-            characteristic(values, "startup", 2), "us", "startup"),
+        row("Reference start-up", "every power-up case of the start-up bench's four parts",
+            characteristic_of_rows(values, ("startup", "startup_parts"), 2), "us", "startup"),
         row("Quiescent supply current, VDDA and VDDD", "outputs excluded, tt", tt_only("iq", 1), "uA", "wake"),
         row("Power-down supply current, VDDA and VDDD", "ff_hot, 1.98 V, outputs at 1.5 V, clock running",
             worst_only("ipd", 3), "uA", "pd"),
@@ -122,8 +135,8 @@ def electrical_table(values):
             characteristic(values, "modes_ready_invalid", 1), "ns", "modes"),
         row("Recovery after a mode change", "to every output valid and `ready` high",
             characteristic(values, "modes_recovery", 2), "us", "modes"),
-        row("VDDA monitor release", "mean plus 3 sigma of 30 samples", characteristic(values, "monitor_release", 3),
-            "V", "monitor", "reference schematic"),
+        row("VDDA monitor release", "mean plus 3 sigma of 30 samples", upper_bound(values, "monitor_release", 3),
+            "V", "monitor", "reference, mirror bank and switches schematic"),
         row("VDDA monitor trip above the outputs' floor", "slow VDDA ramp",
             characteristic(values, "monitor_floor_margin", 3), "V", "floor"),
         row("Model wake-up time against the transistors", "same corner, one wake",
@@ -168,13 +181,12 @@ def numbers(values):
     # mode changes and monitor
     number["ready_invalid_max"] = fixed(max(values.row("modes_ready_invalid")), 1)
     number["recovery_max"] = fixed(max(values.row("modes_recovery")), 2)
-    trips = {corner: values.figure("monitor", "trip_v", corner) for corner in CORNERS}
-    releases = {corner: values.figure("monitor", "release_v", corner) for corner in CORNERS}
-    number["trip_span"] = span([value for found in trips.values() for value in found], 3)
-    number["release_span"] = span([value for found in releases.values() for value in found], 3)
+    number["trip_span"] = span(values.figure("monitor", "trip_v"), 3)
+    number["release_span"] = span(values.figure("monitor", "release_v"), 3)
     number["release_3sigma_max"] = fixed(max(values.row("monitor_release")), 3)
     number["response_span"] = span(values.figure("monitor", "response_ns"), 1)
-    number["floor_margin_least"] = fixed(min(values.row("monitor_floor_margin")) * 1e3, 0)
+    number["floor_margin_least"] = fixed(min(values.row("monitor_floor_margin")) * 1e3, 1)
+    number["monitor_floor_where"] = worst_corner("monitor_floor_margin", largest=False)
 
     # line accuracy, noise, rejection
     number["vref"] = per_corner(lambda corner: float(np.mean(values.figure("wake", "vline_v", corner))), 2)
@@ -260,11 +272,22 @@ def worst_text(values, config, spec):
     return significant(worst[1]), worst[0]
 
 
+def met_text(values, config, spec):
+    found = [value for _, value in values.row_places(spec["name"], config)]
+    if "statistic" in spec and spec["statistic"] == "3sigma":
+        found = [max(found)] if "max" in spec else [min(found)]
+    met = all(spec.get("min", -np.inf) <= value <= spec.get("max", np.inf) for value in found)
+    if spec.get("stretch"):
+        return "stretch, " + ("met" if met else "missed")
+    return "met" if met else "missed, open"
+
+
 def results_table(values):
-    lines = ["| Configuration | Row | Limit | Worst | Where |", "|---|---|---|---|---|"]
+    lines = ["| Configuration | Row | Limit | Worst | Where | Status |", "|---|---|---|---|---|---|"]
     for config, spec in spec_rows():
         worst, where = worst_text(values, config, spec)
-        lines.append(f"| {config} | {spec['name']} | {limit_text(spec)} | {worst} | {where} |")
+        status = met_text(values, config, spec)
+        lines.append(f"| {config} | {spec['name']} | {limit_text(spec)} | {worst} | {where} | {status} |")
     return "\n".join(lines)
 
 

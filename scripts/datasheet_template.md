@@ -89,8 +89,7 @@ that edge.
 The count sets how long `ready` waits after the buffer is enabled. At the datasheet count of 16,
 `ready` rises at least {ready_margin_min} us after every output has settled ({ready_margin_where}).
 Counts below 9 act as 9, which keeps `ready` at least {floor_margin_min} us after every output has
-settled at the worst corner ({floor_margin_where}) and clock phase (count bench, count 0). Counts
-above about 20 take `en` to `ready` past 3 us at ss_cold.
+settled at the worst corner ({floor_margin_where}) and clock phase (count bench, count 0).
 
 ![Wake-up at three corners](menbias_wake.png)
 
@@ -130,11 +129,13 @@ every corner in the mode-change bench, after `ready` has risen:
 `ready` stays high for at most {ready_invalid_max} ns while an output is out of its band, and every
 output is valid with `ready` high again at most {recovery_max} us after the event ends.
 
-The VDDA monitor trips at {trip_span} V and releases at {release_span} V over the three corners
-(monitor bench, no mismatch), and answers within {response_span} ns of its trip at 20 mV of
-overdrive. Over 30 mismatch samples its release at the mean plus 3 sigma is at most
-{release_3sigma_max} V. On a slow ramp of VDDA with the buffer on, it trips at least
-{floor_margin_least} mV above the supply at which the first output leaves its band (floor bench).
+The VDDA monitor compares a diode below VDDA with a tap of vref, with hysteresis. Over 30
+mismatch samples at each of the three corners it trips at {trip_span} V and releases at
+{release_span} V, and its release at the mean plus 3 sigma is at most {release_3sigma_max} V. It
+answers within {response_span} ns of its trip at 20 mV of overdrive (monitor bench). On a slow fall of VDDA with the buffer on, the trip less the supply at which the first output
+leaves its band is {floor_margin_least} mV at worst ({monitor_floor_where}). Where it is negative,
+`ready` can stay high while the line leaves its band on a slow fall of VDDA below 1.62 V, before
+the monitor trips (floor bench; listed as open in `signoff/pending`).
 A step of VDDA anywhere inside 1.62 to 1.98 V, even with 10 ns edges, drops neither `ref_ok` nor
 `ready` (supply bench, below).
 
