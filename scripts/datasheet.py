@@ -497,15 +497,16 @@ def plot_supply(ci, doc):
             time = waveforms.column(table, "time")
             start = supply_figures.step_starts(time, waveforms.column(table, "v(vdda)"))[0]
             before = (time >= start - 0.5e-6) & (time <= start)
-            since = (time - start) * 1e6
+            shown = time >= start - 0.5e-6
+            since = (time[shown] - start) * 1e6
             line = waveforms.column(table, "v(line4)")
             current = -waveforms.column(table, "i(vcol0)")
-            line_axis.plot(since, (line - waveforms.time_average(time[before], line[before])) * 1e3,
+            line_axis.plot(since, (line[shown] - waveforms.time_average(time[before], line[before])) * 1e3,
                            color=COLORS[corner], label=corner)
             level = waveforms.time_average(time[before], current[before])
-            current_axis.plot(since, 100 * (current / level - 1), color=COLORS[corner])
+            current_axis.plot(since, 100 * (current[shown] / level - 1), color=COLORS[corner])
     line_axis.set_ylabel("line move (mV)")
-    line_axis.set_title("VDDA steps across 1.62 to 1.98 V and back, 1 us edges")
+    line_axis.set_title("VDDA steps after ready, 1.62 to 1.98 V and back, 1 us edges", fontsize=10)
     line_axis.legend(loc="upper right", fontsize=7)
     current_axis.set_ylabel("iout0 move (%)")
     current_axis.set_xlabel("time from the first step (us)")
