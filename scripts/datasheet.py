@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Datasheet, README results and plots from one signoff run of both configurations.
 
-usage: datasheet.py collect COMMIT SIGNOFF_DIR EXTRA_DIR VALUES.csv
+usage: datasheet.py collect COMMIT SIGNOFF_DIR EXTRA_DIR VALUES.csv [EXTRA_COMMIT]
        datasheet.py render VALUES.csv
        datasheet.py plots SIGNOFF_DIR EXTRA_DIR DOC
 """
@@ -149,7 +149,8 @@ def electrical_table(values):
 
 def numbers(values):
     """Every number of the datasheet's text, by the name that the template uses."""
-    number = {"commit": values.commit[:7], "electrical_table": electrical_table(values)}
+    number = {"commit": values.commit[:7], "extra_commit": values.extra_commit[:7],
+              "electrical_table": electrical_table(values)}
 
     def worst_corner(name, largest=True):
         places = values.row_places(name)
@@ -566,8 +567,8 @@ def render(values_path):
 
 def main(argv):
     try:
-        if len(argv) == 6 and argv[1] == "collect":
-            datasheet_values.write(datasheet_values.collect(*argv[2:5]), argv[5])
+        if len(argv) in (6, 7) and argv[1] == "collect":
+            datasheet_values.write(datasheet_values.collect(*argv[2:5], *argv[6:]), argv[5])
         elif len(argv) == 3 and argv[1] == "render":
             render(argv[2])
         elif len(argv) == 5 and argv[1] == "plots":

@@ -114,9 +114,9 @@ def sleep_figures(table):
     return figures
 
 
-def collect(commit, signoff_dir, extra_dir):
+def collect(commit, signoff_dir, extra_dir, extra_commit=None):
     """Rows and printed figures of the run, derived figures from its waveforms, and the extra sweeps."""
-    records = [("meta", "", "", "commit", commit, "")]
+    records = [("meta", "", "", "commit", commit, ""), ("meta", "", "", "extra_commit", extra_commit or commit, "")]
     for config in CONFIGS:
         spec = Path(signoff_dir) / config / "spec"
         records += [("row", config, where, name, value, unit)
@@ -164,6 +164,9 @@ class Values:
         if len(commits) != 1:
             raise MeasureError(f"{path}: {len(commits)} commits named, not one")
         self.commit = commits[0]
+        extra = [record["value"] for record in self.records if record["source"] == "meta"
+                 and record["name"] == "extra_commit"]
+        self.extra_commit = extra[0] if extra else self.commit
 
     def select(self, source, bench, name, run=None, corner=None):
         values = []

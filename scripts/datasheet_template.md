@@ -187,7 +187,7 @@ far end of the line and of each output against their values before the step are:
 50 mV of ripple on VDDA at 1 MHz moves the line {ripple_line} mV peak to peak, from the rejection at
 1 MHz. The moves come from the edge and not from the level, so a dip below 1.62 V that stays above
 the monitor's trip moves the outputs in the same way, and no level monitor flags it. The 100 ns
-figures come from `make datasheet` on the same commit, the others from the CI run.
+figures come from `make datasheet` on commit {extra_commit}, the others from the CI run.
 
 ![Supply steps](menbias_supply.png)
 
@@ -248,8 +248,8 @@ Every table and number above comes from the CI run of commit {commit}, at the co
 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low),
 gathered by `scripts/datasheet.py collect` into `doc/datasheet_values.csv` and written by
 `scripts/datasheet.py render`. The phase margin against line capacitance, the column-voltage sweep,
-the noise, the 100 ns supply steps and the sleep curve come from `make datasheet` on the same
-commit, which runs those decks at the three corners and the sleep curve from the CI run's model
+the noise and the 100 ns supply steps come from `make datasheet` on commit {extra_commit}, which
+runs those decks at the three corners, and the sleep curve from the model with the CI run's
 parameters at tt. The plots are drawn by `scripts/datasheet.py plots` from the same runs. The
 crossings of the specification's ranges that the three corners do not cover are recorded in
 `doc/crossings.rst`.
