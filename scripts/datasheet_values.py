@@ -116,7 +116,8 @@ def sleep_figures(table):
 
 def collect(commit, signoff_dir, extra_dir, extra_commit=None):
     """Rows and printed figures of the run, derived figures from its waveforms, and the extra sweeps."""
-    records = [("meta", "", "", "commit", commit, ""), ("meta", "", "", "extra_commit", extra_commit or commit, "")]
+    records = [("meta", "", "", "generator", "scripts/datasheet.py collect", ""), ("meta", "", "", "commit", commit, ""),
+               ("meta", "", "", "extra_commit", extra_commit or commit, "")]
     for config in CONFIGS:
         spec = Path(signoff_dir) / config / "spec"
         records += [("row", config, where, name, value, unit)
