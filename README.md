@@ -66,6 +66,51 @@ transistor cells; signoff labels each such row by its least-drawn block, so its 
 "on the schematic". `signoff/menbias_buffer.toml` judges the drawn buffer alone after extraction.
 
 <!-- results: written by scripts/datasheet.py render -->
+| Configuration | Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|---|
+| menbias | wake | at most 3 us | 1.389 | ss_cold vcol=0.5 | met |
+| menbias | wake_stretch | at most 1.5 us (stretch) | 1.389 | ss_cold vcol=0.5 | stretch, met |
+| menbias | function_tt | at least 0 us | 1.039 | tt vcol=1.5 | met |
+| menbias | function | at least 0 us | 0.8734 | ff_hot vcol=0.5 | met |
+| menbias | iq | at most 200 uA | 168.6 | tt vcol=0.5 | met |
+| menbias | pm_loaded | at least 50 deg | 78.66 | ff_hot | met |
+| menbias | pm_unloaded | at least 40 deg | 84.03 | ff_hot | met |
+| menbias | step | at most 1 us | 0.2001 | ss_cold | met |
+| menbias | step_stretch | at most 0.5 us (stretch) | 0.2001 | ss_cold | stretch, met |
+| menbias | iout | 5 to 17 uA | 8.271 to 13.75 | ss_cold vcol=0.5; ff_hot vcol=1.5 | met |
+| menbias | iout_mismatch | at most 1.5 % | 0.6764 | tt vcol=1.5, sigma of 30 samples | met |
+| menbias | ipd | at most 0.5 uA | 0.04195 | ff_hot vcol=1.5 vddd=1.98 | met |
+| menbias | startup | at most 3 us | 0 | tt | met |
+| menbias | model_agree | at most 15 % | 2.626 | tt | met |
+| menbias | seq_bench | at most 0 | 0 | tt | met |
+| menbias | seq_slack | at least 0 ns | 0.2304 | tt | met |
+| menbias | seq_violations | at most 0 | 0 | tt | met |
+| menbias | line_vref | at most 2 mV | 1.205 | ff_hot vcol=0.5 | met |
+| menbias | line_level_tt | 0.98 to 1.02 V | 1.001 to 1.001 | tt vcol=0.5; tt vcol=0.5 | met |
+| menbias | follow_tt | at most 2 mV | 0.4879 | tt | met |
+| menbias | follow | at most 2 mV | 1.258 | ff_hot | met |
+| menbias | ring | at most 20 % | 2.136 | ss_cold | met |
+| menbias | ref_ok_rises | at most 1 | 1 | tt vcol=0.5 | met |
+| menbias | release_rises | at most 1 | 1 | tt vcol=0.5 | met |
+| menbias | en_to_ready | at most 3 us | 2.446 | ss_cold vcol=0.5 | met |
+| menbias | excursion | at most 2 % | 0.1002 | ff_hot vcol=0.5 | met |
+| menbias | modes_ready_invalid | at most 100 ns | 69.53 | ff_hot part=2 | met |
+| menbias | modes_recovery | at most 3 us | 2.421 | ss_cold part=1 | met |
+| menbias | startup_parts | at most 3 us | 1.179 | ff_hot part=4 | met |
+| menbias | modes_sag_ready_drops | at most 0 | 0 | tt part=3 | met |
+| menbias | modes_sag_restarts | at most 0 | 0 | tt part=3 | met |
+| menbias | offset | at most 3 mV | 1.732 | tt, sigma of 30 samples | met |
+| menbias | count_ready_margin | at least 0 us | 0.1735 | ff_hot | met |
+| menbias | supply_restarts | at most 0 | 0 | tt edge=1e-08 | met |
+| menbias | supply_ready_drops | at most 0 | 0 | tt edge=1e-08 | met |
+| menbias | supply_line_move | at most 10 mV | 8.416 | ff_hot edge=1e-06 | met |
+| menbias | supply_iout_move | at most 1.5 % | 0.6338 | ss_cold edge=1e-06 | met |
+| menbias | psrr_line | at least 40 dB | 47.62 | ss_cold | met |
+| menbias | psrr_iout | at most 1 %/V | 0.2675 | ss_cold | met |
+| menbias | model_supply | at most 30 % | 3.562 | ss_cold | met |
+| menbias | monitor_release | at most 1.59 V | 1.588 | ff_hot, 3sigma of 30 samples | met |
+| menbias | monitor_floor_margin | at least 0 V | -0.0206 | ff_hot | missed, open |
+| menbias_buffer | pm_loaded | at least 50 deg | 74.58 | ff_hot | met |
 <!-- end of results -->
 
 Five planted faults are caught: `cc_inverting_midpoint` (pm_loaded), `sink_mirror_half_copy` (iout),

@@ -2,11 +2,11 @@
 
 menbias biases the column-parallel readout of a SKY130 image sensor and powers down between
 frames. A self-biased constant-gm reference with cascoded mirrors sets one current, which holds
-within a fraction of a percent per volt of VDDA. A cascoded NMOS mirror bank copies it
-into eight 10 uA column sinks, and the same current through a res_high_po resistor gives a 1.0 V
-node that a two-stage follower drives onto the bias line. A wake-up sequencer on the digital supply
-waits for the reference, releases the start-up circuit, enables the buffer and raises `ready` a
-pin-set number of clock cycles later. Every output settles within 3 us of `en`.
+within a fraction of a percent per volt of VDDA. A cascoded NMOS mirror bank copies it into eight
+10 uA column sinks, and the same current through a res_high_po resistor gives a 1.0 V node that a
+two-stage follower drives onto the bias line. A wake-up sequencer on the digital supply waits for
+the reference, releases the start-up circuit, enables the buffer and raises `ready` a pin-set
+number of clock cycles later. Every output settles within 3 us of `en`.
 
 The line buffer uses indirect compensation. Its input pair is a self-cascode of nfet_01v8_lvt over
 nfet_01v8, and the compensation capacitor (3.2 pF of cap_mim_m3_1) returns from the output to the
@@ -14,7 +14,7 @@ low-impedance midpoint of the non-inverting half. There is no right-half-plane z
 serves with and without the line, and an input step is followed at a rate set by the stage
 currents, since the midpoint moves with the input and the capacitor carries little current. From
 a still input, as in a wake from 0 V, the capacitor does carry the output's slew, so the line
-rises at the midpoint current over Cc (2.3 to 5.1 V/us over the corners).
+rises at the midpoint current over Cc.
 
 ```
         VDDD                                      VDDA
@@ -40,7 +40,7 @@ rises at the midpoint current over Cc (2.3 to 5.1 V/us over the corners).
 | en | VDDD | in | wake request; turns the reference and mirror on at once, with no clock latency |
 | clk | VDDD | in | 10 MHz |
 | count[5:0] | VDDD | in | clock cycles from buffer enable to `ready`; counts below 9 act as 9 |
-| ready | VDDD | out | every output valid |
+| ready | VDDD | out | the wake is complete: every output has settled, and the reference and VDDA are good |
 | iout0 to iout7 | VDDA | out | 10 uA sinks into the columns |
 | vline | VDDA | out | buffered bias line, 1.0 V at typical |
 
@@ -60,47 +60,44 @@ rises at the midpoint current over Cc (2.3 to 5.1 V/us over the corners).
 ## Electrical characteristics
 
 Minimum and maximum are over tt, ss_cold and ff_hot (and column voltages of 0.5 and 1.5 V where
-the bench runs both), and typical is tt. "Schematic" marks a figure from the whole-macro or block
-benches, in which the buffer is its extracted layout and the other analog blocks are schematics;
-"extracted" marks the buffer's own configuration; "model" marks the real-number model.
+the bench runs both), and typical is tt. Every figure comes from the CI run of commit 61c2173
+(`signoff run` of `signoff/menbias.toml` and `signoff/menbias_buffer.toml`). The last column names
+the bench and what it simulated. In the whole-macro and block benches the buffer is its extracted
+layout and the reference, mirror bank and switches are schematics with estimated wire loads, which
+signoff's own table labels "on the schematic" by the least-drawn block.
 
-| Parameter | Conditions | Min | Typ | Max | Unit | Bench, source |
+| Parameter | Conditions | Min | Typ | Max | Unit | Bench, simulated |
 |---|---|---|---|---|---|---|
-| Output current, each | columns at 0.5 and 1.5 V | 8.27 | 10.45 | 13.75 | uA | bank, schematic |
-| Output mismatch, one output against the mean of eight | sigma of 30 samples, tt | | 0.68 | | % | bank, schematic |
-| Line voltage | settled, tt | | 1.001 | | V | wake, schematic |
-| Line against vref | settled | 0.27 | 0.44 | 1.21 | mV | wake, schematic |
-| Follower error | vref plus and minus 75 mV | 0.28 | 0.46 | 1.26 | mV | follow, schematic |
-| Buffer offset, line against vref | sigma of 30 samples, tt | | 1.73 | | mV | offset, schematic |
-| Wake-up time | `en` to every current within 1% and the line within 2 mV, four clock phases | 1.25 | 1.25 to 1.28 | 1.39 | us | wake, schematic |
-| `en` to `ready` | count 16, four clock phases | 2.22 | 2.30 to 2.37 | 2.45 | us | wake, schematic |
-| `ready` after the last output settles | count 16 | 0.87 | 1.04 to 1.12 | 1.12 | us | wake, schematic |
-| `ready` after the last output settles | count 0, acting as the floor of 9, two clock phases | 0.17 | 0.34 to 0.42 | 0.42 | us | count, schematic |
-| Reference start-up | VDDA ramps of 1 and 20 us, `en` after 1.5 us low and after 50 ns low | 0 | | 1.18 | us | startup, schematic |
-| Quiescent supply current, VDDA and VDDD | outputs excluded, tt | | 168.6 | | uA | wake, schematic |
-| Power-down supply current, VDDA and VDDD | ff_hot, 1.98 V, outputs at 1.5 V, clock running | | | 0.042 | uA | pd, schematic |
-| Phase margin, 20 pF line | | 78.7 | 82.8 | 86.5 | deg | loop, schematic |
-| Phase margin, no line | | 84.0 | 86.9 | 89.6 | deg | loop, schematic |
-| Step settling to 1 mV | 0.9 to 1.1 V and back | 0.099 | 0.11 to 0.17 | 0.20 | us | step, schematic |
-| Closed-loop overshoot | 10 mV step, with and without the line | 0 | 1.6 | 2.1 | % | ring, schematic |
-| Supply rejection, VDDA to the far end of the line | 1 kHz | 47.6 | 49.6 | 49.6 | dB | psrr, schematic |
-| Output current against VDDA | each output, dc | 0.11 | | 0.27 | %/V | psrr, schematic |
-| Line move on a VDDA step of 0.36 V and back | 1 us edges | 6.3 | | 8.4 | mV | supply, schematic |
-| Output move on a VDDA step of 0.36 V and back | 1 us edges | 0.38 | | 0.63 | % | supply, schematic |
-| Line move, output move on the same step | 10 ns edges | | | 31.1, 5.9 | mV, % | supply, schematic |
-| `ready` high with an output out of band | each mode change | 0 | | 69.5 | ns | modes, schematic |
-| Recovery after a mode change | to every output valid and `ready` high | 2.02 | | 2.42 | us | modes, schematic |
-| VDDA monitor trip, release | VDDA falling slowly, rising slowly | 1.531, 1.544 (tt) | | | V | monitor, schematic |
-| VDDA monitor response | 20 mV below the trip, 10 ns edge | 11.1 | 12.8 | 13.5 | ns | monitor, schematic |
-| Model wake-up time against the transistors | same corner, one wake | 1.8 | 2.6 | 5.8 | % | model, model and schematic |
+| Output current, each | columns at 0.5 and 1.5 V | 8.27 | 10.44 to 10.45 | 13.75 | uA | bank, extracted buffer, other blocks schematic |
+| Output mismatch, one output against the mean of eight | sigma of 30 samples, tt |  | 0.68 |  | % | bank, extracted buffer, other blocks schematic |
+| Line voltage | settled, tt |  | 1.001 |  | V | wake, extracted buffer, other blocks schematic |
+| Line against vref | settled | 0.27 | 0.44 | 1.21 | mV | wake, extracted buffer, other blocks schematic |
+| Follower error | vref plus and minus 75 mV | 0.28 | 0.46 | 1.26 | mV | follow, extracted buffer, other blocks schematic |
+| Buffer offset, line against vref | sigma of 30 samples, tt |  | 1.73 |  | mV | offset, extracted buffer, other blocks schematic |
+| Wake-up time | `en` to every current within 1% and the line within 2 mV, four clock phases | 1.24 | 1.24 to 1.28 | 1.39 | us | wake, extracted buffer, other blocks schematic |
+| `en` to `ready` | count 16, four clock phases | 2.22 | 2.30 to 2.37 | 2.45 | us | wake, extracted buffer, other blocks schematic |
+| `ready` after the last output settles | count 16 | 0.87 | 1.04 to 1.12 | 1.12 | us | wake, extracted buffer, other blocks schematic |
+| `ready` after the last output settles | count 0, acting as the floor of 9, two clock phases | 0.17 | 0.34 to 0.42 | 0.42 | us | count, extracted buffer, other blocks schematic |
+| Reference start-up | every power-up case of the start-up bench's four parts | 0.00 | 0.00 to 1.02 | 1.18 | us | startup, extracted buffer, other blocks schematic |
+| Quiescent supply current, VDDA and VDDD | outputs excluded, tt |  | 168.6 |  | uA | wake, extracted buffer, other blocks schematic |
+| Power-down supply current, VDDA and VDDD | ff_hot, 1.98 V, outputs at 1.5 V, clock running |  |  | 0.042 | uA | pd, extracted buffer, other blocks schematic |
+| Phase margin, 20 pF line |  | 78.7 | 82.8 | 86.5 | deg | loop, extracted buffer, other blocks schematic |
+| Phase margin, 20 pF line, drawn buffer alone |  | 74.6 | 76.0 | 77.9 | deg | loop, extracted |
+| Phase margin, no line |  | 84.0 | 86.9 | 89.6 | deg | loop, extracted buffer, other blocks schematic |
+| Step settling to 1 mV | 0.9 to 1.1 V and back | 0.099 | 0.108 to 0.166 | 0.200 | us | step, extracted buffer, other blocks schematic |
+| Closed-loop overshoot | 10 mV step, with and without the line | 0.0 | 0.0 to 1.6 | 2.1 | % | ring, extracted buffer, other blocks schematic |
+| Supply rejection, VDDA to the far end of the line | 1 kHz | 47.6 | 49.6 | 49.6 | dB | psrr, extracted buffer, other blocks schematic |
+| Output current against VDDA | each output, dc | 0.11 | 0.16 | 0.27 | %/V | psrr, extracted buffer, other blocks schematic |
+| Line move on a VDDA step of 0.36 V and back | 1 us edges | 6.3 | 6.3 to 6.7 | 8.4 | mV | supply, extracted buffer, other blocks schematic |
+| Output move on a VDDA step of 0.36 V and back | 1 us edges | 0.38 | 0.47 to 0.50 | 0.63 | % | supply, extracted buffer, other blocks schematic |
+| `ready` high with an output out of band | each mode change | 0.0 | 0.0 to 59.4 | 69.5 | ns | modes, extracted buffer, other blocks schematic |
+| Recovery after a mode change | to every output valid and `ready` high | 2.02 | 2.02 to 2.32 | 2.42 | us | modes, extracted buffer, other blocks schematic |
+| VDDA monitor release | mean plus 3 sigma of 30 samples |  | 1.579 | 1.588 | V | monitor, reference, mirror bank and switches schematic |
+| VDDA monitor trip above the outputs' floor | slow VDDA ramp | -0.021 | 0.168 | 0.223 | V | floor, extracted buffer, other blocks schematic |
+| Model wake-up time against the transistors | same corner, one wake | 1.1 | 2.6 | 2.6 | % | model, model against extracted buffer, other blocks schematic |
+| Model line move on a 1 us VDDA step against the transistors | same corner | 1.4 | 2.7 | 3.6 | % | model, model against extracted buffer, other blocks schematic |
 
-The table comes from the CI run of commit acfdd0c, except the monitor's figures, which come from
-`signoff sim` of the monitor bench on the same design (three corners and seven crossings: trip 1.486
-to 1.578 V, release 1.501 to 1.589 V), and the model's agreement, which comes from the model bench
-at the three corners on commit aecbf83, after the refit of commit df31cb8. The plots further down and the noise and phase-margin
-figures in the text come from `make datasheet` on the design before the reference was cascoded
-(commit 971d344) and were not made again for this design. The quiescent current is specified at
-typical only (at most 200 uA); at ss 85 C 1.62 V it reads 194.8 uA (model bench at that crossing).
+The quiescent current is specified at typical only (at most 200 uA).
 
 ## Sequence
 
@@ -113,40 +110,37 @@ that edge.
 
 | Step | Time | Source |
 |---|---|---|
-| `en` to `ref_ok` | 0.20 to 0.43 us | bank bench, schematic, ff_hot to ss_cold |
+| `en` to `ref_ok` | 0.21 to 0.35 us | wake bench, three corners, four clock phases |
 | `ref_ok` to `stup_rel` and `buf_en` | the fifth clock edge after `ref_ok` rises | `rtl/menbias_seq.sv`, sequencer bench |
-| `buf_en` to the line within 2 mV of vref | 0.50 us at ss_cold | wake bench, extracted buffer; the buffer's bias has started with `on` |
 | `buf_en` to `ready` | `count` clock cycles | `rtl/menbias_seq.sv`, sequencer bench |
-| `en` to `ready` at count 16 | 2.22 to 2.45 us | wake bench, four clock phases |
+| `en` to `ready` at count 16 | 2.22 to 2.45 us | wake bench, three corners, four clock phases |
 
 The count sets how long `ready` waits after the buffer is enabled. At the datasheet count of 16,
-`ready` rises at least 0.87 us after every output has settled (ff_hot). Counts below 9 act as 9,
-which keeps `ready` at least 0.17 us, more than one clock period, after every output has settled at
-the worst corner (ff_hot) and clock phase (count bench, count 0). Counts above about 20 take `en`
-to `ready` past 3 us at ss_cold.
+`ready` rises at least 0.87 us after every output has settled (ff_hot).
+Counts below 9 act as 9, which keeps `ready` at least 0.17 us after every output has
+settled at the worst corner (ff_hot) and clock phase (count bench, count 0).
 
 ![Wake-up at three corners](menbias_wake.png)
 
 During a wake the start-up injector drives the reference above its final current, so each output
-sinks up to 23 to 40 uA for about 0.2 us before it settles (the spike in the plot), and vref rises
-to about 1.6 V. A column that must not see this current must wait for `ready`.
+briefly sinks more than its final current before it settles (the spike in the plot), and vref
+peaks at 1.44 V. A column that must not see this current must wait for `ready`.
 
 `en` low or `pd` high resets the sequencer at once and returns every control to its power-down
 state. If `ref_ok` falls, however briefly, `ready` falls with it through a single gate, and the same
 low resets the `ref_ok` synchroniser and the ready flop at once. `stup_rel` and `buf_en` fall on the
 next clock edge, and the whole sequence runs again: three synchronised samples of `ref_ok`, the
 release, and `count` cycles. A `ref_ok` low that lies between two clock edges therefore still
-restarts the wake. Every control moves once in a wake.
+restarts the wake. `arm` also follows `ref_ok` low, so the injector is armed whenever the reference
+is not good, whatever state the sequencer's flops took at power-up.
 
 ## Power-down
 
 In power-down every control is low except `pd`. The reference and mirror are off, the clamps hold
 pbias at VDDA and ncore, nbias, vcas and the line at VSS, so every wake starts from a line at 0 V.
 The clock is gated by a single sky130_fd_sc_hd__and2b_1 cell at the pin, so no flip-flop toggles.
-
-The power-down current is 0.06 uA at ff_hot with VDDA and VDDD at 1.98 V, the outputs held at
-1.5 V and the clock running, and about 2 nA at tt (pd bench, both supplies counted, the routed
-sequencer as the kit's cells).
+The power-down current is at most 0.042 uA at ff_hot with VDDA at 1.98 V, VDDD at 1.62 or
+1.98 V, the outputs held at 1.5 V and the clock running (pd bench, both supplies counted).
 
 ## Mode changes
 
@@ -161,77 +155,85 @@ every corner in the mode-change bench, after `ready` has risen:
 | VDDA to 1.3 V for 40 ns with 10 ns edges, between two clock edges | as above: the low resets the sequencer's synchroniser, so the whole wake runs again |
 | VDDA from the corner's supply to 1.62 V in 100 ns for 1 us, inside the range | nothing restarts and `ready` stays high; the outputs move by their supply rejection (see below) |
 
-`ready` stays high for at most 69.5 ns while an output is out of its band, and every output
-is valid with `ready` high again at most 2.42 us after the event ends. The VDDA monitor is
-a comparator of a diode below VDDA against a tap of vref, and it answers within 8.3 to 16.5 ns of
-its trip at 20 mV of overdrive over the three corners and the seven crossings (monitor bench). It
-trips at 1.531 V and releases at 1.544 V at tt, and over the corners and crossings it trips at 1.486
-to 1.578 V and releases at 1.501 to 1.589 V. `ready` therefore falls when VDDA drops below 1.49 to
-1.58 V, and a wake needs VDDA above 1.50 to 1.59 V. A step of VDDA anywhere inside 1.62 to 1.98 V,
-even with 10 ns edges, drops neither `ref_ok` nor `ready` (supply bench, below).
+`ready` stays high for at most 69.5 ns while an output is out of its band, and every
+output is valid with `ready` high again at most 2.42 us after the event ends.
+
+The VDDA monitor compares a diode below VDDA with a tap of vref, with hysteresis. Over 30
+mismatch samples at each of the three corners it trips at 1.509 to 1.565 V and releases at
+1.521 to 1.579 V, and its release at the mean plus 3 sigma is at most 1.588 V. It
+answers within 11.7 to 14.5 ns of its trip at 20 mV of overdrive (monitor bench). On a slow fall of VDDA with the buffer on, the trip less the supply at which the first output
+leaves its band is -20.6 mV at worst (ff_hot). Where it is negative,
+`ready` can stay high while the line leaves its band on a slow fall of VDDA below 1.62 V, before
+the monitor trips (floor bench; listed as open in `signoff/pending`).
+A step of VDDA anywhere inside 1.62 to 1.98 V, even with 10 ns edges, drops neither `ref_ok` nor
+`ready` (supply bench, below).
 
 ## Line accuracy, noise and supply rejection
 
 The line follows vref, which is the reference current through a res_high_po resistor, so its level
-tracks the reference over the corners (0.83 V at ss_cold, 0.99 V at tt, 1.21 V at ff_hot). Against
-vref the settled line is within 1.2 mV at every corner, and the follower's error stays within
-1.25 mV over vref plus and minus 75 mV, which covers vref's spread under mismatch (20.5 mV sigma at
-tt). The buffer's offset is 1.75 mV sigma over 30 fixed-seed mismatch samples at tt.
+tracks the reference over the corners (0.86 V at ss_cold, 1.00 V at tt,
+1.20 V at ff_hot). Against vref the settled line is within 1.21 mV at every
+corner, and the follower's error stays within 1.26 mV over vref plus and minus 75 mV. The
+buffer's offset is 1.73 mV sigma over 30 fixed-seed mismatch samples at tt.
 
-The line's noise at the far end, referred from .noise at the operating point, was 0.61 mV rms from
-1 kHz to 10 MHz at tt before the reference was cascoded, most of it from the vref node; it was not
-measured again. The supply rejection from VDDA to the line is 47.6 to 49.6 dB at 1 kHz over the
-corners (psrr bench), about 40 dB at 100 kHz and 24 dB at 1 MHz at tt, against 22 dB and 10.5 dB
-before. The reference's core mirrors are cascoded from biases of its own, one NMOS cascode serves
-the eight M2 devices so that pbias carries about 60 fF to VSS, and the line has a branch of its
-own: a cascoded NMOS copy of the core current into a PMOS diode, and a PMOS output device with a
-cascode near weak inversion. Each output current moves 0.11 to 0.27 %/V with VDDA. The plot below
-is from the earlier design.
+The line's noise at the far end, from .noise at the operating point from 1 kHz to 10 MHz, is
+0.47 mV rms at tt, 0.40 mV at ss_cold and 0.56 mV at ff_hot, most of
+it from the vref node. The supply rejection from VDDA to the line is 47.6 to 49.6 dB at 1 kHz over the
+corners, 39.2 to 40.8 dB at 100 kHz and 24.0 to 24.3 dB at 1 MHz. Each output current moves
+0.11 to 0.27 %/V with VDDA.
 
 ![Line noise density and supply rejection](menbias_noise_psrr.png)
 
-The buffer's loaded phase margin fell from 76 to 85 degrees at 5 pF to 55 to 69 degrees at 80 pF
-over the corners on the earlier design (the plot below). A step of the input from 0.9 to 1.1 V and
-back settles to 1 mV within 0.20 us. The falling edge is slewed by the output sink, and the line
-undershoots the new level by 34.4 mV (17.2 % of the step) at ss_cold, 26.7 mV at tt and 10.9 mV at
-ff_hot before it settles (step bench of the CI run of acfdd0c).
+The buffer's loaded phase margin falls from 83 to 89 degrees with 5 pF of line to 69 to 79 degrees
+with 80 pF over the corners. A step of the input from 0.9 to 1.1 V and back settles to 1 mV within
+0.20 us. The falling edge is slewed by the output sink, and the line undershoots the new level
+by 34.4 mV at ss_cold, 26.7 mV at tt and 10.9 mV at
+ff_hot before it settles.
 
 ![Phase margin against line capacitance](menbias_pm_cline.png)
 
 ![Step response](menbias_step.png)
 
-Each output sinks its current down to a column voltage of 0.3 V at tt and ss_cold within 1% of its
-value at 1.0 V, and down to 0.35 V at ff_hot.
+Each output stays within 1% of its value at a 1.0 V column down to 0.30 V at tt,
+0.30 V at ss_cold and 0.34 V at ff_hot.
 
 ![Output current against column voltage](menbias_iout_vcol.png)
 
 ## Supply steps
 
-`ready` means that every output has settled after a wake. A step of VDDA inside 1.62 to 1.98 V
-after `ready` moves the settled outputs by their supply rejection and restarts nothing: the supply
-bench steps VDDA from 1.98 to 1.62 V and back (from 1.62 V up and back at ss_cold) with a 3 us hold,
-and neither `ref_ok`, `buf_en` nor `ready` moves at any corner with 10 ns or 1 us edges. With 1 us
-edges the far end of the line moves at most 8.4 mV (ff_hot) and each output at most 0.63 %
-(ss_cold). With 10 ns edges the moves are 31.1 mV and 5.9 %, and they settle within the hold. A sag
-from the corner's supply to 1.62 V in 100 ns, in the mode-change bench, likewise leaves `ready`
-high. These bounds come from the CI run of commit acfdd0c on the schematic netlists with the
-extracted buffer.
+`ready` means that the wake is complete. A step of VDDA inside 1.62 to 1.98 V after `ready` moves
+the settled outputs by their supply rejection and restarts nothing, and `ready` stays high through
+it. The supply bench steps VDDA from 1.98 to 1.62 V and back (from 1.62 V up and back at ss_cold)
+with a 3 us hold, and neither `ref_ok`, `buf_en` nor `ready` moves at any corner. The moves of the
+far end of the line and of each output against their values before the step are:
+
+| VDDA edges | Line move (mV) | Output move (%) |
+|---|---|---|
+| 1 us | 8.4 | 0.63 |
+| 100 ns | 25.9 | 3.91 |
+| 10 ns | 31.1 | 5.93 |
+
+50 mV of ripple on VDDA at 1 MHz moves the line 6.1 to 6.3 mV peak to peak, from the rejection at
+1 MHz. The moves come from the edge and not from the level, so a dip below 1.62 V that stays above
+the monitor's trip moves the outputs in the same way, and no level monitor flags it. The 100 ns
+figures come from `make datasheet` on commit 9ca161f, the others from the CI run.
+
+![Supply steps](menbias_supply.png)
 
 ## Sleeping between frames
 
-The curve below comes from the real-number model with the parameters of its tt run. Between two
-readouts the macro is put in power-down and woken 3 us before the next readout, so that `ready` is
-high when it starts. The wake then costs about 0.37 nC, while staying awake draws 155 uA, so the
-average current of a sleeping macro is the power-down current plus the wake's charge spread over
-the gap: 74 uA for a 5 us gap, 3.7 uA for 100 us and 0.039 uA for 10 ms. Sleeping saves current
-for every gap longer than the 3 us lead, so the shortest gap worth sleeping through is the wake
-time itself. On transistors the first 3 us of a wake draw 0.40 nC at tt (0.37 nC in the model).
+The curve below comes from the real-number model with the parameters of its tt run in the same CI
+run. Between two readouts the macro is put in power-down and woken 3 us before the next readout, so
+that `ready` is high when it starts. The wake costs 0.44 nC in the model
+(0.50 nC on transistors at tt in the first 3 us of the wake bench), while staying awake
+draws 168.6 uA, so the average current of a sleeping macro is the power-down current plus the
+wake's charge spread over the gap: 88.12 uA for a 5 us gap, 4.407 uA for 100 us and
+0.04558 uA for 10 ms. Sleeping saves current for every gap longer than the 3 us lead.
 
 ![Average supply current against frame gap](menbias_sleep.png)
 
-The model's wake against the transistors' at the three corners is plotted below, from `make
-datasheet` on the earlier design (commit 971d344); line and iout0 from `en`, solid on transistors
-and dashed in the model.
+The model's wake against the transistors' at the three corners, from the model bench of the same
+run (line and iout0 from `en`, solid on transistors and dashed in the model):
 
 ![Wake-up, transistors and real-number model](menbias_model_wake.png)
 
@@ -241,49 +243,42 @@ The sequencer (`rtl/menbias_seq.sv`, 14 flip-flops) goes through the stock OpenR
 sky130_fd_sc_hd (`flow/run.sh`), timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
 Liberty corners with a 5% derate on cell and net delays at 10 MHz. The clock gate is one
 sky130_fd_sc_hd__and2b_1 at the `clk` pin with no buffer ahead of it, and `ready` is one
-sky130_fd_sc_hd__and2_2 of the counter's flag and `ref_ok`. The clock tree behind the gate is
-three sky130_fd_sc_hd__clkbuf_1 cells. The routed netlist (92 cells, 27 of them taps) is what
-every transistor bench simulates.
+sky130_fd_sc_hd__and2_2 of the counter's flag and `ref_ok`. The routed netlist is what every
+transistor bench simulates.
 
 | Figure | Value |
 |---|---|
-| worst slack over setup and hold at both corners | 0.230 ns (hold) |
-| worst setup slack | 17.4 ns |
+| worst slack over setup and hold at both corners | 0.230 ns |
+| worst setup slack, worst hold slack | 17.57 ns, 0.230 ns |
 | routing, antenna and unrouted-net violations, and markers of the kit's pin-label deck | 0 |
 
 The sequencer's Icarus testbench (`benches/seq_tb.sv`) runs the RTL inside the real-number model.
 It starts every flip-flop unknown, applies the reset by `pd` and, in a second run, by `en`, and
-checks 5828 conditions: release on the fifth clock edge after `ref_ok`, `ready` exactly `count`
-cycles after `buf_en` for every count from 0 to 63 with the floor of 9, `ready` low with `ref_ok`,
-a full rerun after `ref_ok` lows of 10, 30, 60 and 90 ns between and across clock edges, restarts after `en`
-and `pd` pulses of 20 to 150 ns at four placements against the clock and three phases of the
-wake, and no gated clock edge in power-down. It reports no failure.
+checks 5828 conditions: release on the fifth clock edge after `ref_ok`, `ready` exactly
+`count` cycles after `buf_en` for every count from 0 to 63 with the floor of 9, `ready` low with
+`ref_ok`, a full rerun after `ref_ok` lows of 10, 30, 60 and 90 ns between and across clock edges,
+restarts after `en` and `pd` pulses of 20 to 150 ns at four placements against the clock and three
+phases of the wake, and no gated clock edge in power-down. It reports no failure.
 
 ## Layout
 
 The buffer core is drawn (`layout/menbias_buffer.tcl`, Magic's device generators): the input pair
 as common-centroid rows with dummies, the loads interdigitated, the tail, the midpoint sinks and the
-tail diode in one common-centroid row (dummy, tail, mid_n, mid_p, diode, mid_p, mid_n, tail, dummy), and the compensation capacitor as
-four MIM units beside the pair. It is clean in DRC and matched in LVS, and every bench
-simulates its extracted netlist. The reference, mirror bank and switches are not drawn yet.
+tail diode in one common-centroid row (dummy, tail, mid_n, mid_p, diode, mid_p, mid_n, tail,
+dummy), and the compensation capacitor as four MIM units beside the pair. It is clean in DRC and
+matched in LVS, and every bench simulates its extracted netlist. The reference, mirror bank and
+switches are not drawn yet.
 
 ![Drawn buffer](menbias_buffer_layout.png)
 
 ## How the figures were made
 
-The electrical table and every figure in the text that a row judges come from one `signoff run
-signoff/menbias.toml` (CI) on the commit named under the table, at the corners tt (1.8 V, 27 C),
-ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). Every bench
-simulates the buffer from its extracted layout, and the reference, mirror bank and switches from
-their schematic netlists with junction areas and estimated wire loads; signoff labels such a row
-"on the schematic" by its least-drawn block. The sequencer is the routed netlist of the flow, as the
-kit's transistor cells. The buffer alone, in its own configuration (`signoff/menbias_buffer.toml`),
-is judged after extraction only.
-
-The plots, the phase margin against line capacitance, the column-voltage sweep, the noise and the
-supply rejection come from `make datasheet` on the same design, which runs the decks named in the
-Makefile at the three corners, the model bench at each corner and the sleep curve from the model.
-The model's figures are marked as such wherever they appear.
-
-The crossings of the specification's ranges that the three corners do not cover are recorded in
+Every table and number above comes from the CI run of commit 61c2173, at the corners tt (1.8 V,
+27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low),
+gathered by `scripts/datasheet.py collect` into `doc/datasheet_values.csv` and written by
+`scripts/datasheet.py render`. The phase margin against line capacitance, the column-voltage sweep,
+the noise and the 100 ns supply steps come from `make datasheet` on commit 9ca161f, which
+runs those decks at the three corners, and the sleep curve from the model with the CI run's
+parameters at tt. The plots are drawn by `scripts/datasheet.py plots` from the same runs. The
+crossings of the specification's ranges that the three corners do not cover are recorded in
 `doc/crossings.rst`.
