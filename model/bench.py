@@ -56,6 +56,11 @@ def deck(bench, header, netlist, replace=None):
                      + corner_lines(header) + [".end", ""])
 
 
+def write_spiceinit(folder):
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+
+
 def simulate(name, text, folder, output):
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
@@ -97,8 +102,7 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdda = float(os.environ["SIGNOFF_VDD"])
     vddd = float(os.environ.get("SIGNOFF_VDDD", vdda))
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(SPICEINIT)
+    write_spiceinit(folder)
 
     def table(name):
         return read_table(os.path.join(folder, name))
@@ -121,8 +125,7 @@ def main():
     for supply in SUPPLY_POINTS_V:
         place = os.path.join(folder, f"model_psrr_{supply:.2f}")
         os.makedirs(place, exist_ok=True)
-        with open(os.path.join(place, ".spiceinit"), "w") as handle:
-            handle.write(SPICEINIT)
+        write_spiceinit(place)
         text = deck("benches/model_psrr.sp", header, netlist, (".param supply={vdd}", f".param supply={supply}"))
         simulate("model_psrr", text, place, "model_psrr.dat")
         psrr[supply] = read_table(os.path.join(place, "model_psrr.dat"))

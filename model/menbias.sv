@@ -104,19 +104,8 @@ module menbias_model #(
     endfunction
 
     // dc change in % from the supply at which VREF_V and IOUT_UA were taken
-    function automatic real ref_dc(input real supply);
-        return over_supply(supply, REF_LOW_PCT, 0.0, REF_HIGH_PCT)
-               - over_supply(SUPPLY_V, REF_LOW_PCT, 0.0, REF_HIGH_PCT);
-    endfunction
-
-    function automatic real buffer_dc(input real supply);
-        return over_supply(supply, BUFFER_LOW_PCT, 0.0, BUFFER_HIGH_PCT)
-               - over_supply(SUPPLY_V, BUFFER_LOW_PCT, 0.0, BUFFER_HIGH_PCT);
-    endfunction
-
-    function automatic real iout_dc(input real supply);
-        return over_supply(supply, IOUT_LOW_PCT, 0.0, IOUT_HIGH_PCT)
-               - over_supply(SUPPLY_V, IOUT_LOW_PCT, 0.0, IOUT_HIGH_PCT);
+    function automatic real dc_change(input real supply, input real low, input real high);
+        return over_supply(supply, low, 0.0, high) - over_supply(SUPPLY_V, low, 0.0, high);
     endfunction
 
     // monitor with hysteresis
@@ -231,7 +220,8 @@ module menbias_model #(
         // the buffer follows vref, and adds its own supply rejection
         if (buf_en) buffer_on = 1'b1;
         if (buffer_on) begin
-            accel = OMEGA * OMEGA * (vref + 0.01 * VREF_V * buffer_dc(vdda) - vline) - 2.0 * ZETA * OMEGA * speed;
+            accel = OMEGA * OMEGA * (vref + 0.01 * VREF_V * dc_change(vdda, BUFFER_LOW_PCT, BUFFER_HIGH_PCT) - vline)
+                    - 2.0 * ZETA * OMEGA * speed;
             speed = speed + accel * STEP_NS;
             if (speed > SLEW_UP) speed = SLEW_UP;
             if (speed < -SLEW_DOWN) speed = -SLEW_DOWN;
@@ -241,8 +231,8 @@ module menbias_model #(
 
     // outputs and supply current
     always @* begin
-        vref = VREF_V * ref_level * (1.0 + 0.01 * (ref_dc(vdda) + ref_slope_pct));
-        iout = IOUT_UA * 1.0e-6 * bank_level * (1.0 + 0.01 * (iout_dc(vdda) + iout_slope_pct));
+        vref = VREF_V * ref_level * (1.0 + 0.01 * (dc_change(vdda, REF_LOW_PCT, REF_HIGH_PCT) + ref_slope_pct));
+        iout = IOUT_UA * 1.0e-6 * bank_level * (1.0 + 0.01 * (dc_change(vdda, IOUT_LOW_PCT, IOUT_HIGH_PCT) + iout_slope_pct));
         if (!powered)
             isupply = IPD_UA * 1.0e-6;
         else
