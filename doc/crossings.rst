@@ -60,8 +60,9 @@ loop, follow, step, bank, monitor, pd and wake benches (wake at ``vcol`` 1.5 V o
 Results
 -------
 
-Every row of the sign-off configuration held at every crossing, so no crossing was added as a
-corner of ``signoff/menbias.toml``. The line level row (0.98 to 1.02 V) applies at tt alone, since
+In the run on commit 3c4c9ca described above, every row of the sign-off configuration held at
+every crossing, so no crossing was added as a corner of ``signoff/menbias.toml``. The sections
+below list the misses found at the crossings since. The line level row (0.98 to 1.02 V) applies at tt alone, since
 vref follows the reference current through a resistor. The wake stretch row (1.5 us) is missed at
 every crossing but fs, as at ss_cold; it gates nothing. Follow is the largest error over the
 crossing's vref plus and minus 75 mV, step the slower of the two edges, iout the eight outputs at a

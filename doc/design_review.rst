@@ -10,8 +10,9 @@ changes, crossings and under mismatch. Findings R20 to R27 come from runs of the
 decks outside the project (VDDA steps and sags, every count, supply rejection, new corners for the
 model, the kit's extra DRC decks), and R28 to R31 from a review of the plan that answers them.
 R32 to R37 come from a review of the plan for the trim and the drawn macro, and R38 to R45 from
-runs of the macro after the supply work, outside the project's benches. "Not built yet" marks a
-test that belongs to a later stage of the plan.
+runs of the macro after the supply work, outside the project's benches, and R46 from a reading
+of the datasheet against those runs. "Not built yet" marks a test that belongs to a later stage
+of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -391,3 +392,9 @@ test that belongs to a later stage of the plan.
        work.
      - The psrr bench at the crossing ``ff_hot_low_rlow`` of ``signoff/crossings/menbias_crossings.toml``,
        recorded in ``doc/crossings.rst``.
+   * - R46
+     - The datasheet gave VDDA from 1.62 V and -20 C unqualified, yet on slow-NMOS silicon there a
+       part whose monitor releases above the supply never wakes.
+     - moderate
+     - The datasheet's operating conditions say so; the release stays open.
+     - ``signoff/pending``; ``doc/crossings.rst``.

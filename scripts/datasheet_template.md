@@ -57,6 +57,11 @@ rises at the midpoint current over Cc.
 | Line load, four 50 ohm sections | | 20 | | pF |
 | count, datasheet setting | | 16 | | cycles |
 
+At -20 C and a VDDA of 1.62 V on slow-NMOS silicon (ss with low resistors and capacitors, and sf),
+a part whose VDDA monitor releases above the supply never raises `ref_ok`, so it never wakes. At ss
+with low resistors and capacitors that is a part 2.6 sigma high (listed in `signoff/pending`); at
+sf, mismatch samples of the monitor were seen releasing above 1.62 V.
+
 ## Electrical characteristics
 
 Minimum and maximum are over tt, ss_cold and ff_hot (and column voltages of 0.5 and 1.5 V where
