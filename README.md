@@ -118,7 +118,8 @@ Five planted faults are caught: `cc_inverting_midpoint` (pm_loaded), `sink_mirro
 `cc_plates_swapped` (LVS of the drawn buffer). The crossings of the specification's ranges are
 recorded in `doc/crossings.rst`. `signoff/pending` lists the line's rejection at the hot 1.62 V
 crossings, which misses the project's 40 dB row there; the monitor's release at ss, -20 C,
-1.62 V with low resistors, where a part 2.6 sigma high never wakes, and at sf, -20 C, 1.62 V,
+1.62 V with low resistors, where a part 2.6 sigma high never wakes (30 mismatch samples of the
+schematic on commit 5ab2b10), and at sf, -20 C, 1.62 V,
 where some parts never wake; the monitor's trip below the line's floor on a slow fall of VDDA;
 and the monitor's reading and load on vref while vref rises.
 

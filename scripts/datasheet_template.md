@@ -59,8 +59,9 @@ rises at the midpoint current over Cc.
 
 At -20 C and a VDDA of 1.62 V on slow-NMOS silicon (ss with low resistors and capacitors, and sf),
 a part whose VDDA monitor releases above the supply never raises `ref_ok`, so it never wakes. At ss
-with low resistors and capacitors that is a part 2.6 sigma high (listed in `signoff/pending`); at
-sf, mismatch samples of the monitor were seen releasing above 1.62 V.
+with low resistors and capacitors that is a part 2.6 sigma high (30 mismatch samples of the
+schematic on commit 5ab2b10, `doc/crossings.rst`; listed in `signoff/pending`); at sf, mismatch
+samples of the monitor were seen releasing above 1.62 V.
 
 ## Electrical characteristics
 
